@@ -58,3 +58,12 @@ test:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------
+
+.PHONY: setup
+setup:
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/pip install -q -e .
