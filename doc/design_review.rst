@@ -1,0 +1,166 @@
+..
+   ======================================================================
+   design_review.rst   review findings and the checks that hold them
+   ======================================================================
+
+=======================
+Design review findings
+=======================
+
+1. Findings of the plan's review
+================================
+
+The plan was reviewed before any design work, and the findings R1 to R11
+below came out of that review. Each row gives the failing case in short, its
+severity, the fix taken into the design and the test or run that holds it.
+A check that belongs to a part of the tool not built yet is marked "not
+built yet" and has its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - A column half-selected stored 1 opened onto a floating pair X dips
+       by up to 421 mV after a same-row write left X below ground.
+     - MXU holds X at the rail in unselected rows (write foot inverter
+       with MD). The half-select bench writes the victim's row first and
+       prints X's starting level.
+     - Not built yet: half-select bench and rows
+       (``pd12t:spec:half_select_*``), pair layout with its foot
+       (``atitune:pair_layout``).
+   * - R2
+     - high
+     - Seeded runs on the plain process sections repeat the nominal run,
+       so mismatch is never sampled.
+     - Seeded runs load the ``_mm`` sections of the combined library.
+     - Not built yet: runner unit test that two seeds differ and one seed
+       repeats (``atitune:search``). The review decks of section 2 load
+       ``sf_mm`` and show distinct samples.
+   * - R3
+     - high
+     - At ss_m40 and sf_m40 QB rises so slowly that a write judged at no
+       stated time can pass while the cell reverts.
+     - A write is done only when the latch is resolved to 0.8 VDD at
+       t_res = 20 ns after WWL falls. A cell that fails at 0.9 V prints a
+       margin of 0 V with a flag.
+     - Not built yet: write margin bench and its decision test
+       (``pd12t:spec:write_margin*``), pattern bench timing
+       (``pd12t:spec:pattern*``).
+   * - R4
+     - medium
+     - A write model that stops at the inverter trip is about 100 times
+       off at sf_m40 and pushes the PMOS smaller.
+     - Write regeneration, X recharge and the half-select dip are hand
+       equations, each compared with simulation at tt_25 and sf_m40
+       within 30 %.
+     - Not built yet (``atitune:hand_equations``).
+   * - R5
+     - high
+     - Long-form benches and the search test take 17 to 40 minutes of a
+       60-minute CI budget.
+     - Short bench forms, a one-generation search test, and stage times
+       in the CI log.
+     - Partly built: ``make test`` prints the time of each stage. The
+       short bench forms and the search test are not built yet.
+   * - R6
+     - high
+     - Retention lost 4 of 20 seeds at fs_85 while the tt_25 samples
+       passed.
+     - Skew rows hold SNM, retention and half-select on 20 seeds at fs_85
+       and sf_m40. The search guard band is three standard deviations.
+     - Partly built: the skew rows are in the locked limits included by
+       ``signoff/pd12t.toml`` and stay pending until their benches exist.
+       The guard band is not built yet (``atitune:search``).
+   * - R7
+     - medium
+     - A size outside the model bins stops ngspice parsing and later
+       candidates print the last good figures with exit code 0.
+     - Tagged candidates, a new plot and every figure per analysis, a
+       restart after any ngspice error. Widths start at 0.42 um.
+     - Partly built: the sizing loader rejects a width under 0.42 um
+       (``tests/test_sizing.py::test_minimum_width``). The batch test with
+       a bad size in the middle is not built yet (``atitune:search``).
+   * - R8
+     - medium
+     - One single-threaded process per bench and corner made one search
+       generation take hours.
+     - A worker pool over candidate, corner and seed, with cheap screening
+       at each row's worst corner first.
+     - Not built yet: search benchmark run (``atitune:search``).
+   * - R9
+     - medium
+     - With the default gmin the hold SNM of an L = 0.3 um cell at sf_m40
+       and 0.45 V read 6 mV instead of 64 mV.
+     - gmin = 1e-15 in every simulation.
+     - Partly built: ``[spice] options`` in ``signoff/pd12t.toml`` sets
+       gmin = 1e-15, and so do the review decks. The retention bench check
+       between gmin 1e-15 and 1e-16 is not built yet
+       (``pd12t:spec:retention*``).
+   * - R10
+     - low
+     - Hold current summed over every source is 0 by KCL, or twice the
+       leakage as magnitudes.
+     - The figure is the current from the rail sources, halved per cell,
+       checked against the return current within 1 %.
+     - Not built yet: leak bench self-check (``pd12t:spec:hold_leakage*``).
+   * - R11
+     - low
+     - A falling RWLB couples a stored-1 QB down by 54 mV at tt_25 and
+       108 mV at sf_m40 in every cell of the column.
+     - The RBL bench prints ``rbl.read_disturb_mv`` for the datasheet.
+     - Not built yet (``pd12t:spec:rbl_droop*``).
+
+2. Cases of the second review
+=============================
+
+Three further cases were raised by reading the plan. Each was run at sf_m40
+on a trial pair whose isolated write resolves by t_res, because the seed
+sizing does not resolve at that corner. The decks and their figures are in
+``runs/review2`` (``report.md``). All three cases held. The benches they
+concern are not built yet, so each rule below is written into the reason of
+the pending row of its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - What was seen
+     - Rule for the bench
+     - Where it stands
+   * - 1
+     - Writes to another row of the same column every t_cyc after the
+       write stretched the trial cell's resolve time from 14.7 ns to
+       47.6 ns (write 0) and from 12.8 ns to 31.7 ns (write 1), against
+       t_res = 20 ns.
+     - The write margin bench follows the tested write with writes to
+       another row of the same column every t_cyc until t_res, in both
+       polarities, and the written cell must hold its new data at t_res.
+     - Not built yet (``pd12t:spec:write_margin*``).
+   * - 2
+     - The nominal trial cell resolved in 14.7 ns and 12.8 ns, and three of
+       20 mismatch samples missed t_res at the full 0.9 V level. A WWL
+       level of 0.75 V changed the resolve time by less than 1 ns.
+     - The project's ``write_margin_skew`` row in ``signoff/pd12t.toml``
+       holds the 0.150 V write margin on 20 samples at ss_m40 and sf_m40.
+       The search guard-bands the resolve time against t_res.
+     - Row added, bench not built yet (``pd12t:spec:write_margin*``,
+       ``atitune:search``).
+   * - 3
+     - A column line falling 1 ns after WWL left the trial cell unresolved
+       at t_res, and 2 ns brought the old data back. A lead of up to 2 ns
+       did no harm to the written or the half-selected cells.
+     - WLA and WLB must not fall after WWL. The allowed lead and lag of
+       both edges are stated in the datasheet, and the write margin,
+       half-select and pattern benches run at those extremes. The lead
+       at a row written one cycle earlier was not run.
+     - Not built yet (``pd12t:spec:write_margin*``,
+       ``pd12t:spec:half_select_*``, ``pd12t:spec:pattern*``,
+       ``atitune:datasheet``).
