@@ -143,3 +143,24 @@ def test_command_rejects_bad_sizing(tmp_path, capsys):
 def test_generator_refuses_missing_sizing(tmp_path):
     with pytest.raises(SizingError):
         pd12t.write_gds(tmp_path / "nokit.toml", tmp_path / "x.gds")
+
+
+# ----------------------------------------------------------------------
+# Gate columns
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["sizing_mixed_lengths.toml", "sizing_min.toml"])
+def test_gate_columns_are_as_wide_as_the_longer_gate(tmp_path, name):
+    sizing = load(CASES / name)
+    plan = pd12t.floorplan(sizing)
+    gds = pd12t.write_gds(CASES / name, tmp_path / "cell.gds")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    poly = kdb.Region(layout.top_cell().shapes(layout.layer(*tech.GDS_LAYERS["poly"])))
+    poly.merge()
+    low = plan["n_top"] + tech.POLY_ENDCAP
+    high = plan["p_bottom"] - tech.POLY_ENDCAP
+    for column in ("1", "2", "3", "4"):
+        x, length = plan["X" + column], plan["L" + column]
+        gap = kdb.Region(kdb.Box(x, low, x + length, high))
+        assert (gap - poly).is_empty(), column

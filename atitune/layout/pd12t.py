@@ -227,11 +227,12 @@ def draw(sizing):
     cell.mos(X1, p2_bottom, cut.l_nm, cut.w_nm, SD_END, L1 - cut.l_nm + p2_end)
     cell.mos(X4, p2_bottom, cut.l_nm, cut.w_nm, p2_end, L4 - cut.l_nm + SD_END)
 
-    # Gate columns through the gap between the rows
+    # Gate columns through the gap between the rows. A column as wide as the
+    # longer gate, because a narrower one leaves a 30 nm lip of the longer
+    # gate's end cap facing the cross-coupling bar inside poly spacing.
     gap_low, gap_high = n_top + POLY_ENDCAP, p_bottom - POLY_ENDCAP
-    for x, n_length, p_length in ((X1, access.l_nm, cut.l_nm), (X2, down.l_nm, up.l_nm),
-                                  (X3, down.l_nm, up.l_nm), (X4, access.l_nm, cut.l_nm)):
-        cell.box("poly", x, gap_low, x + min(n_length, p_length), gap_high)
+    for x, length in ((X1, L1), (X2, L2), (X3, L3), (X4, L4)):
+        cell.box("poly", x, gap_low, x + length, gap_high)
 
     # Word-line pads under the access devices
     pad_y = plan["pad_y"]
