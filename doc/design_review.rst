@@ -10,9 +10,9 @@ Design review findings
 1. Findings of the plan's review
 ================================
 
-The plan was reviewed before any design work, and the findings R1 to R11
-below came out of that review. Each row gives the failing case in short, its
-severity, the fix taken into the design and the test or run that holds it.
+The findings R1 to R11 are those of "Design review of the atitune plan",
+section 1. Each row below gives the failing case in short, its severity, the
+fix taken into the design and the test or run that holds it.
 A check that belongs to a part of the tool not built yet is marked "not
 built yet" and has its row in ``signoff/pending``.
 
@@ -120,7 +120,8 @@ built yet" and has its row in ``signoff/pending``.
 2. Cases of the second review
 =============================
 
-Three further cases were raised by reading the plan. Each was run at sf_m40
+Three further cases were found by reading the plan and the specification
+(issue 5, "Cases from a second review of the plan"). Each was run at sf_m40
 on a trial pair whose isolated write resolves by t_res, because the seed
 sizing does not resolve at that corner. The decks and their figures are in
 ``runs/review2`` (``report.md``). All three cases held. The benches they
