@@ -52,6 +52,10 @@ def nm(um):
     return round(um * 1000)
 
 
+def polarity_of(model):
+    return "p" if model.startswith("pfet") else "n"
+
+
 @dataclass(frozen=True)
 class Device:
     model: str
@@ -68,7 +72,7 @@ class Device:
 
     @property
     def polarity(self):
-        return "p" if self.model.startswith("pfet") else "n"
+        return polarity_of(self.model)
 
 
 def display_path(path):
@@ -126,7 +130,7 @@ def _device(name, group, entry):
     if not isinstance(model, str) or model not in MODELS:
         raise SizingError(f"{name}: {group}.model = {model!r} is not one of "
                           f"{', '.join(MODELS)}")
-    device_polarity = "p" if model.startswith("pfet") else "n"
+    device_polarity = polarity_of(model)
     if device_polarity != POLARITY[group]:
         raise SizingError(f"{name}: {group}.model = {model} is "
                           f"{device_polarity}-type, the {group} devices "

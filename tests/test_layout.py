@@ -164,3 +164,25 @@ def test_gate_columns_are_as_wide_as_the_longer_gate(tmp_path, name):
         x, length = plan["X" + column], plan["L" + column]
         gap = kdb.Region(kdb.Box(x, low, x + length, high))
         assert (gap - poly).is_empty(), column
+
+
+# ----------------------------------------------------------------------
+# Wires
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("layer", ["li1", "met1", "met2"])
+def test_wire_has_its_layer_width(layer):
+    cell = pd12t.Drawing("wires")
+    cell.wire(layer, (100, 50), (100, 1000))
+    cell.wire(layer, (2000, 500), (3000, 500))
+    width = tech.WIRE_WIDTH[layer]
+    boxes = sorted(tech.flatten(cell.design))
+    assert [box[0] for box in boxes] == [layer, layer]
+    assert (100 - width // 2, 50, 100 + width // 2, 1000) in [box[1:] for box in boxes]
+    assert (2000, 500 - width // 2, 3000, 500 + width // 2) in [box[1:] for box in boxes]
+
+
+@pytest.mark.parametrize("start, stop", [((101, 50), (101, 1000)), ((100, 50), (100, 1002))])
+def test_wire_off_grid_is_refused(start, stop):
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        pd12t.Drawing("wires").wire("met1", start, stop)

@@ -4,21 +4,16 @@
 
 from pathlib import Path
 
-import numpy as np
 from laygo2.object.physical import Text
 
 from atitune import sizing as sizing_file
 from atitune.layout import tech
-from atitune.layout.tech import (CONTACT, LI_ENCLOSE_END, MET1_ENCLOSE_END,
-                                 NPC_ENCLOSE, POLY_ENCLOSE, POLY_ENCLOSE_END,
-                                 POLY_ENDCAP, SD_END, on_grid, rect)
+from atitune.layout.tech import (CONTACT, LI_END, MET1_ENCLOSE_END, NPC_ENCLOSE,
+                                 POLY_ENCLOSE, POLY_ENCLOSE_END, POLY_ENDCAP, SD_END,
+                                 on_grid, rect)
 
 CELL = "pd12t"
 HALF = CONTACT // 2
-
-# Extra li1 on contact columns and pads, so that the smallest li1 piece
-# clears the 0.0561 um2 area rule with margin
-LI_END = LI_ENCLOSE_END + 5
 
 
 # ----------------------------------------------------------------------
@@ -31,6 +26,8 @@ class Drawing:
     def __init__(self, name):
         self.design = tech.new_design(name)
         self.grid = tech.placement_grid()
+        self.routing = {layer: tech.routing_grid(layer, width)
+                        for layer, width in tech.WIRE_WIDTH.items()}
         self.npc = []
         self.count = 0
 
@@ -48,6 +45,13 @@ class Drawing:
         self.design.append(rect([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]],
                                 layer))
 
+    def wire(self, layer, start, stop):
+        """Straight wire between two centre points on the routing grid."""
+        points = [[x // tech.GRID, y // tech.GRID] for x, y in (start, stop)]
+        if any(value % tech.GRID for point in (start, stop) for value in point):
+            raise ValueError(f"{layer} wire {start} to {stop} is off the {tech.GRID} nm grid")
+        self.design.append(self.routing[layer].route(mn=points))
+
     def label(self, layer, text, x, y):
         self.design.append(Text(xy=[[x, y], [x, y]], layer=[layer, "label"], text=text))
 
@@ -63,19 +67,13 @@ class Drawing:
             bottom = y1 - tech.DIFF_ENCLOSE - height
         else:
             bottom = y0 + tech.DIFF_ENCLOSE
-        self.place("contacts", center_x - HALF, bottom, count=count, li=False)
-        self.box("li1", center_x - HALF, bottom - LI_END, center_x + HALF,
-                 bottom + height + LI_END)
+        self.place("contacts", center_x - HALF, bottom, count=count)
         return {"bottom": bottom, "top": bottom + height, "pitch": pitch,
                 "li_bottom": bottom - LI_END, "li_top": bottom + height + LI_END}
 
     def pad(self, licon_x, licon_y):
         """Poly landing with one contact; npc is merged at the end."""
-        self.box("poly", licon_x - POLY_ENCLOSE_END, licon_y - POLY_ENCLOSE,
-                 licon_x + CONTACT + POLY_ENCLOSE_END, licon_y + CONTACT + POLY_ENCLOSE)
-        self.box("licon", licon_x, licon_y, licon_x + CONTACT, licon_y + CONTACT)
-        self.box("li1", licon_x - LI_END, licon_y, licon_x + CONTACT + LI_END,
-                 licon_y + CONTACT)
+        self.place("poly_pad", licon_x, licon_y)
         self.npc.append([licon_x - NPC_ENCLOSE, licon_y - NPC_ENCLOSE,
                          licon_x + CONTACT + NPC_ENCLOSE, licon_y + CONTACT + NPC_ENCLOSE])
 
@@ -211,7 +209,6 @@ def draw(sizing):
     q_y, qb_y = plan["q_y"], plan["qb_y"]
     left, right, top = plan["left"], plan["right"], plan["top"]
     middle23 = on_grid((right2 + X3) / 2)
-    end23 = (X3 - right2) // 2
 
     # Storage and access devices, n row top-aligned
     n_row = [(X1, access), (X2, down), (X3, down), (X4, access)]
@@ -292,29 +289,30 @@ def draw(sizing):
     qb_p_col = cell.column(qb_p, p_bottom, p_bottom + up.w_nm, False)
     pr_p = cell.column(pr, p_bottom, p_bottom + narrow_p, False)
     vdd_p_right = cell.column(vdd_right, p_bottom, p_bottom + cut.w_nm, False)
-    vdd_p2_left = cell.column(vdd_left, p2_bottom, p2_top, False)
+    cell.column(vdd_left, p2_bottom, p2_top, False)
     pl_p2 = cell.column(pl, p2_bottom, p2_top, False)
     pr_p2 = cell.column(pr, p2_bottom, p2_top, False)
-    vdd_p2_right = cell.column(vdd_right, p2_bottom, p2_top, False)
+    cell.column(vdd_right, p2_bottom, p2_top, False)
 
     # Local li1 wiring
     ntap_bottom, ntap_top = plan["ntap_bottom"], plan["ntap_top"]
-    tap_li_low, tap_li_high = ntap_bottom + 60, ntap_bottom + 60 + CONTACT
-    for x in (vdd_left, vdd_right):
-        cell.box("li1", x - HALF, vdd_p_left["li_top"] - 1, x + HALF, tap_li_high)
-    cell.box("li1", pl - HALF, pl_p["li_top"] - 1, pl + HALF, pl_p2["li_bottom"] + 1)
-    cell.box("li1", pr - HALF, pr_p["li_top"] - 1, pr + HALF, pr_p2["li_bottom"] + 1)
+    tap_li_high = ntap_bottom + 60 + CONTACT
+    grid = tech.GRID
+    for x, column in ((vdd_left, vdd_p_left), (vdd_right, vdd_p_right)):
+        cell.wire("li1", (x, column["li_top"] - grid), (x, tap_li_high))
+    cell.wire("li1", (pl, pl_p["li_top"] - grid), (pl, pl_p2["li_bottom"] + grid))
+    cell.wire("li1", (pr, pr_p["li_top"] - grid), (pr, pr_p2["li_bottom"] + grid))
 
-    cell.box("li1", q_n - HALF, q_col["li_top"], q_n + HALF, q_y + HALF)
-    cell.box("li1", q_n - HALF, q_y - HALF, plan["q_pad_x"], q_y + HALF)
-    cell.box("li1", plan["q_x"] - HALF, q_y - HALF, plan["q_x"] + HALF, q_p["li_bottom"])
+    cell.wire("li1", (q_n, q_col["li_top"]), (q_n, q_y + HALF))
+    cell.wire("li1", (q_n - HALF, q_y), (plan["q_pad_x"], q_y))
+    cell.wire("li1", (plan["q_x"], q_y - HALF), (plan["q_x"], q_p["li_bottom"]))
 
-    cell.box("li1", qb_n - HALF, qb_col["li_top"], qb_n + HALF, qb_y + HALF)
-    cell.box("li1", plan["qb_pad_x"], qb_y - HALF, mr2_pad_x + CONTACT, qb_y + HALF)
-    cell.box("li1", qb_p - HALF, qb_y - HALF, qb_p + HALF, qb_p_col["li_bottom"])
+    cell.wire("li1", (qb_n, qb_col["li_top"]), (qb_n, qb_y + HALF))
+    cell.wire("li1", (plan["qb_pad_x"], qb_y), (mr2_pad_x + CONTACT, qb_y))
+    cell.wire("li1", (qb_p, qb_y - HALF), (qb_p, qb_p_col["li_bottom"]))
 
     tap_high = plan["tap_top"] - 60
-    cell.box("li1", middle23 - HALF, tap_high, middle23 + HALF, vss_col["li_bottom"])
+    cell.wire("li1", (middle23, tap_high), (middle23, vss_col["li_bottom"]))
 
     # Taps
     tap_left, tap_right = left + tech.IMPLANT_ENCLOSE, right - tech.IMPLANT_ENCLOSE
@@ -355,15 +353,16 @@ def draw(sizing):
         "VDD": (ntap_bottom, ntap_top),
     }
     for name, (low, high) in rails.items():
-        cell.box("met1", left, low, right, high)
+        cell.wire("met1", (left, (low + high) // 2), (right, (low + high) // 2))
         cell.label("met1", name, left + 150, (low + high) // 2)
 
     # X to the left edge on met1
     x_low = n_top - tech.DIFF_ENCLOSE - CONTACT - MET1_ENCLOSE_END
     x_high = n_top - tech.DIFF_ENCLOSE + MET1_ENCLOSE_END
-    for x in (vdd_left, vdd_right):
-        cell.stack(x - HALF, x_left["top"] - CONTACT)
-    cell.box("met1", left, x_low, vdd_right + HALF + MET1_ENCLOSE_END + 15, x_high)
+    for x, column in ((vdd_left, x_left), (vdd_right, x_right)):
+        cell.stack(x - HALF, column["top"] - CONTACT)
+    cell.wire("met1", (left, (x_low + x_high) // 2),
+              (vdd_right + HALF + MET1_ENCLOSE_END + 15, (x_low + x_high) // 2))
     cell.label("met1", "X", left + 100, (x_low + x_high) // 2)
 
     # Storage nodes labelled on met1
@@ -379,7 +378,7 @@ def draw(sizing):
     cell.stack(rbl_x - HALF, rbl_col["top"] - CONTACT, met2=True)
     columns = {"WLA": wla_x + HALF, "WLB": wlb_x + HALF, "RWLB": rwlb_x, "RBL": rbl_x}
     for name, x in columns.items():
-        cell.box("met2", x - 130, 0, x + 130, top)
+        cell.wire("met2", (x, 0), (x, top))
         cell.label("met2", name, x, top // 2)
 
     cell.finish_npc()

@@ -4,7 +4,7 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.grid import CircularMapping, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Rect, Text, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
@@ -77,6 +77,10 @@ IMPLANT_ENCLOSE   = 125
 HVTP_ENCLOSE      = 180
 TAP_ENCLOSE       = 120
 
+# li1 past the end contacts of a column or pad. 5 nm more than the rule, so
+# that the smallest li1 piece clears the 0.0561 um2 area rule with margin.
+LI_END = LI_ENCLOSE_END + 5
+
 # Contacted source/drain lengths, gate edge to diffusion end or to the
 # next gate
 SD_END      = CONTACT_GATE + CONTACT + DIFF_ENCLOSE_END + 5
@@ -105,36 +109,25 @@ def placement_grid():
     return PlacementGrid(name="placement", vgrid=fine, hgrid=fine)
 
 
-def routing_grid(name, pitch, width, vertical):
-    """Uniform routing tracks of one metal, used for the rails and columns."""
-    tracks = OneDimGrid(name=name + "_tracks", scope=[0, pitch], elements=[0])
-    fine = OneDimGrid(name=name + "_fine", scope=[0, GRID], elements=[0])
-    layer = np.array([[name, "drawing"]])
-    width_array = np.array([width])
-    extension = np.array([0])
-    if vertical:
-        vgrid, hgrid = tracks, fine
-        orientation = np.array(["vertical"])
-    else:
-        vgrid, hgrid = fine, tracks
-        orientation = np.array(["horizontal"])
+def routing_grid(layer, width):
+    """Wires of one layer and width, on the 5 nm placement grid."""
+    fine = OneDimGrid(name=layer + "_fine", scope=[0, GRID], elements=[0])
+    widths = CircularMapping([width])
+    zero = CircularMapping([0])
+    layers = CircularMapping([[layer, "drawing"]], dtype=object)
     return RoutingGrid(
-        name=name, vgrid=vgrid, hgrid=hgrid,
-        vwidth=OneDimGrid("vwidth", [0, pitch], width_array) if vertical else fine,
-        hwidth=fine if vertical else OneDimGrid("hwidth", [0, pitch], width_array),
-        vextension=OneDimGrid("vext", [0, pitch], extension),
-        hextension=OneDimGrid("hext", [0, pitch], extension),
-        vlayer=layer if vertical else np.array([["li1", "drawing"]]),
-        hlayer=np.array([["li1", "drawing"]]) if vertical else layer,
-        pin_vlayer=layer, pin_hlayer=layer,
-        viamap=None, xcolor=None, ycolor=None, primary_grid=orientation[0],
+        name=layer, vgrid=fine, hgrid=fine, vwidth=widths, hwidth=widths,
+        vextension=zero, hextension=zero, vlayer=layers, hlayer=layers,
+        pin_vlayer=layers, pin_hlayer=layers, viamap=None,
+        vextension0=zero, hextension0=zero,
     )
 
 
-ROUTING = {
-    "li1":  (LI_WIDTH + LI_SPACE, LI_WIDTH, False),
-    "met1": (290 + MET1_SPACE, 290, False),
-    "met2": (260 + MET2_SPACE, 260, True),
+# Local li1 wiring, row rails and the X strap on met1, column lines on met2
+WIRE_WIDTH = {
+    "li1":  LI_WIDTH,
+    "met1": 290,
+    "met2": 260,
 }
 
 
@@ -190,21 +183,18 @@ def _contacts(params):
     for index in range(count):
         y = index * pitch
         elements[f"licon{index}"] = rect([[0, y], [CONTACT, y + CONTACT]], "licon")
-    if params.get("li", True):
-        elements["li"] = rect([[0, -LI_ENCLOSE_END], [CONTACT, height + LI_ENCLOSE_END]],
-                              "li1")
+    elements["li"] = rect([[0, -LI_END], [CONTACT, height + LI_END]], "li1")
     return elements
 
 
 def _poly_pad(params):
-    """Poly landing with one contact, origin at the contact's lower left."""
+    """Poly landing with one contact, origin at the contact's lower left.
+    Its npc is left to the cell, which merges close pieces."""
     return {
         "poly": rect([[-POLY_ENCLOSE_END, -POLY_ENCLOSE],
                       [CONTACT + POLY_ENCLOSE_END, CONTACT + POLY_ENCLOSE]], "poly"),
         "licon": rect([[0, 0], [CONTACT, CONTACT]], "licon"),
-        "npc": rect([[-NPC_ENCLOSE, -NPC_ENCLOSE],
-                     [CONTACT + NPC_ENCLOSE, CONTACT + NPC_ENCLOSE]], "npc"),
-        "li": rect([[-LI_ENCLOSE_END, 0], [CONTACT + LI_ENCLOSE_END, CONTACT]], "li1"),
+        "li": rect([[-LI_END, 0], [CONTACT + LI_END, CONTACT]], "li1"),
     }
 
 
@@ -246,8 +236,10 @@ def flatten(design):
                 boxes.append((native.layer[0], int(low[0]), int(low[1]),
                               int(high[0]), int(high[1])))
         elif isinstance(element, Rect):
-            (x0, y0), (x1, y1) = element.xy
-            boxes.append((element.layer[0], int(x0), int(y0), int(x1), int(y1)))
+            (x0, y0), (x1, y1) = np.sort(np.asarray(element.xy), axis=0)
+            grow_x, grow_y = element.hextension, element.vextension
+            boxes.append((element.layer[0], int(x0 - grow_x), int(y0 - grow_y),
+                          int(x1 + grow_x), int(y1 + grow_y)))
     return boxes
 
 

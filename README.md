@@ -41,7 +41,8 @@ netlist again. Sign-off compares it with the one just built.
 
 The layout generator describes every device, contact, pad and via as a laygo2
 `UserDefinedTemplate` and places them on a 5 nm placement grid of a laygo2
-`Design`. The GDS is written with `klayout.db`, because the GDS export of
+`Design`. The local li1 wiring, the met1 row rails and the met2 column lines
+are drawn by laygo2 routing grids with one wire width per layer. The GDS is written with `klayout.db`, because the GDS export of
 laygo2 0.6.9 (`laygo2.interface.gdspy.export`) fails this cell in two ways.
 With 1 nm integer coordinates it wrote a cell 4985 um wide instead of
 4.985 um, and it wrote none of the port labels.

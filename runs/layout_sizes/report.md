@@ -43,4 +43,7 @@ column width.
 ## 4. Not run
 
 The sweep ran DRC and LVS only, not extraction, the faults or any bench.
-It is not part of CI.
+It is not part of CI. After the sweep, the generator was changed to draw its
+wires through laygo2 routing grids. The merged shapes of every layer and the
+labels were then compared (XOR in klayout.db) between the two generators at
+all 69 sizings, and none differed, so the sweep was not repeated.
