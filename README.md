@@ -44,8 +44,10 @@ The layout generator describes every device, contact, pad and via as a laygo2
 `Design`. The local li1 wiring, the met1 row rails and the met2 column lines
 are drawn by laygo2 routing grids with one wire width per layer. The GDS is written with `klayout.db`, because the GDS export of
 laygo2 0.6.9 (`laygo2.interface.gdspy.export`) fails this cell in two ways.
-With 1 nm integer coordinates it wrote a cell 4985 um wide instead of
-4.985 um, and it wrote none of the port labels.
+It writes the integer nanometre coordinates unscaled into a gdspy library
+whose unit is 1 um, and it skips every `Text` object. Run on the seed cell by
+`PYTHONPATH=. .venv/bin/python runs/laygo2_export/check.py`, it wrote a cell
+4985 um wide instead of 4.985 um, with none of the 11 port labels.
 
 ## 4. Faults
 
