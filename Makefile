@@ -5,7 +5,9 @@
 PYTHON  ?= $(CURDIR)/.venv/bin/python
 ATITUNE  = PYTHONPATH=$(CURDIR) $(PYTHON) -m atitune.cli
 SIZING   = sizing/pd12t.toml
-SOURCES  = $(wildcard atitune/*.py atitune/layout/*.py) templates/pd12t.spice.j2 $(SIZING)
+SOURCES  = $(wildcard atitune/*.py atitune/layout/*.py templates/*.j2) $(SIZING)
+NETLISTS = build/cells/pd12t.spice build/cells/pd12t_params.spice \
+           build/cells/pd12t_pair.spice build/cells/pd12t_pair_params.spice
 
 .PHONY: all build cells unit signoff pending test clean
 
@@ -15,7 +17,7 @@ all: build signoff
 # Views
 # ----------------------------------------------------------------------
 
-build: build/cells/pd12t.spice build/cells/pd12t_params.spice build/gds/pd12t.gds
+build: $(NETLISTS) build/gds/pd12t.gds
 
 build/cells/pd12t.spice: $(SOURCES)
 	$(ATITUNE) netlist --sizing $(SIZING) --out $@
@@ -23,12 +25,18 @@ build/cells/pd12t.spice: $(SOURCES)
 build/cells/pd12t_params.spice: $(SOURCES)
 	$(ATITUNE) netlist --sizing $(SIZING) --params --out $@
 
+build/cells/pd12t_pair.spice: $(SOURCES)
+	$(ATITUNE) netlist --cell pd12t_pair --sizing $(SIZING) --out $@
+
+build/cells/pd12t_pair_params.spice: $(SOURCES)
+	$(ATITUNE) netlist --cell pd12t_pair --sizing $(SIZING) --params --out $@
+
 build/gds/pd12t.gds: $(SOURCES)
 	$(ATITUNE) layout --sizing $(SIZING) --out $@
 
-# Committed netlist, rendered after a change of sizing or template
-cells: build/cells/pd12t.spice
-	cp build/cells/pd12t.spice cells/pd12t.spice
+# Committed netlists, rendered after a change of sizing or template
+cells: build/cells/pd12t.spice build/cells/pd12t_pair.spice
+	cp build/cells/pd12t.spice build/cells/pd12t_pair.spice cells/
 
 # ----------------------------------------------------------------------
 # Checks

@@ -11,7 +11,7 @@ from atitune import ROOT
 def _netlist(args):
     from atitune.netlist import write_netlist
 
-    write_netlist(args.sizing, args.out, parametric=args.params)
+    write_netlist(args.sizing, args.out, parametric=args.params, cell=args.cell)
 
 
 def _layout(args):
@@ -24,9 +24,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="atitune")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="render the bitcell subcircuit")
+    netlist = commands.add_parser("netlist", help="render the bitcell or pair subcircuit")
     netlist.add_argument("--sizing", default=str(ROOT / "sizing/pd12t.toml"))
-    netlist.add_argument("--out", default=str(ROOT / "cells/pd12t.spice"))
+    netlist.add_argument("--cell", default="pd12t", choices=("pd12t", "pd12t_pair"))
+    netlist.add_argument("--out", default=None,
+                         help="default cells/CELL.spice")
     netlist.add_argument("--params", action="store_true",
                          help="sizes as .param names, for the batch runner")
     netlist.set_defaults(run=_netlist)
@@ -37,6 +39,8 @@ def main(argv=None):
     layout.set_defaults(run=_layout)
 
     args = parser.parse_args(argv)
+    if args.command == "netlist" and args.out is None:
+        args.out = str(ROOT / f"cells/{args.cell}.spice")
     try:
         args.run(args)
     except ValueError as error:

@@ -1,5 +1,5 @@
 # ======================================================================
-# netlist.py   SPICE subcircuit of the PD12T bitcell
+# netlist.py   SPICE subcircuits of the PD12T bitcell and pair
 # ======================================================================
 
 from pathlib import Path
@@ -10,8 +10,13 @@ import jinja2
 from atitune import ROOT
 from atitune import sizing as sizes
 
-TEMPLATE = "pd12t.spice.j2"
-SEED     = "sizing/pd12t.toml"
+SEED = "sizing/pd12t.toml"
+
+# Template and own devices of each cell
+CELLS = {
+    "pd12t":      ("pd12t.spice.j2",      sizes.DEVICE_ORDER),
+    "pd12t_pair": ("pd12t_pair.spice.j2", sizes.FOOT_ORDER),
+}
 
 
 def um(nanometres):
@@ -19,9 +24,22 @@ def um(nanometres):
     return text + "0" if text.endswith(".") else text
 
 
-def render(sizing, parametric=False, source=SEED):
+def command_of(cell, parametric):
+    words = ["atitune netlist"]
+    if cell != "pd12t":
+        words.append(f"--cell {cell}")
+    if parametric:
+        words.append("--params")
+    return " ".join(words)
+
+
+def render(sizing, parametric=False, source=SEED, cell="pd12t"):
+    if cell not in CELLS:
+        raise ValueError(f"unknown cell {cell}, expected one of {', '.join(CELLS)}")
+    template, order = CELLS[cell]
+
     fets = {}
-    for device, size in sizes.devices(sizing).items():
+    for device, size in sizes.devices(sizing, order).items():
         group = sizes.group_of(device)
         if parametric:
             w, l = f"{{w_{group}}}", f"{{l_{group}}}"
@@ -31,17 +49,16 @@ def render(sizing, parametric=False, source=SEED):
 
     params = []
     if parametric:
-        params = [(group, um(size.w_nm), um(size.l_nm))
-                  for group, size in sizing.items()]
+        params = [(group, um(sizing[group].w_nm), um(sizing[group].l_nm))
+                  for group in sizes.cell_groups(order)]
 
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(ROOT / "templates"),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    command = "atitune netlist --params" if parametric else "atitune netlist"
-    return environment.get_template(TEMPLATE).render(
-        command=command,
+    return environment.get_template(template).render(
+        command=command_of(cell, parametric),
         source=source,
         fets=fets,
         params=params,
@@ -51,9 +68,9 @@ def render(sizing, parametric=False, source=SEED):
     )
 
 
-def write_netlist(sizing_path, out_path, parametric=False):
+def write_netlist(sizing_path, out_path, parametric=False, cell="pd12t"):
     sizing = sizes.load(sizing_path)
-    text = render(sizing, parametric, source=sizes.display_path(sizing_path))
+    text = render(sizing, parametric, source=sizes.display_path(sizing_path), cell=cell)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)

@@ -20,6 +20,8 @@ GROUPS = {
     "access":   ("MAL", "MAR"),
     "read1":    ("MR1",),
     "read2":    ("MR2",),
+    "foot_down": ("MD",),
+    "foot_up":   ("MXU",),
 }
 
 POLARITY = {
@@ -29,10 +31,15 @@ POLARITY = {
     "access":   "n",
     "read1":    "n",
     "read2":    "n",
+    "foot_down": "n",
+    "foot_up":   "p",
 }
 
 DEVICE_ORDER = ("MPL1", "MPL2", "MPR1", "MPR2", "MUL", "MUR",
                 "MNL", "MNR", "MAL", "MAR", "MR1", "MR2")
+
+# The write foot is shared by the two bitcells of a pair
+FOOT_ORDER = ("MD", "MXU")
 
 MODELS   = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 HVT_ONLY = ("cutoff",)
@@ -170,5 +177,9 @@ def group_of(device):
     raise KeyError(device)
 
 
-def devices(sizing):
-    return {device: sizing[group_of(device)] for device in DEVICE_ORDER}
+def devices(sizing, order=DEVICE_ORDER):
+    return {device: sizing[group_of(device)] for device in order}
+
+
+def cell_groups(order=DEVICE_ORDER):
+    return [group for group in GROUPS if any(name in order for name in GROUPS[group])]

@@ -8,14 +8,15 @@ import tomllib
 import pytest
 
 from atitune import ROOT
-from atitune.sizing import (DEVICE_ORDER, GROUPS, Device, SizingError,
-                            devices, display_path, load, nm)
+from atitune.sizing import (DEVICE_ORDER, FOOT_ORDER, GROUPS, Device,
+                            SizingError, cell_groups, devices, display_path,
+                            load, nm)
 
 SEED  = ROOT / "sizing/pd12t.toml"
 CASES = ROOT / "tests/cases"
 
-N_GROUPS = ("pulldown", "access", "read1", "read2")
-P_GROUPS = ("pullup", "cutoff")
+N_GROUPS = ("pulldown", "access", "read1", "read2", "foot_down")
+P_GROUPS = ("pullup", "cutoff", "foot_up")
 
 
 def seed_table():
@@ -107,9 +108,23 @@ def test_devices_follow_the_device_table():
     assert tuple(table) == DEVICE_ORDER
     assert tuple(table) == ("MPL1", "MPL2", "MPR1", "MPR2", "MUL", "MUR",
                             "MNL", "MNR", "MAL", "MAR", "MR1", "MR2")
-    for group, names in GROUPS.items():
-        for name in names:
+    for group in cell_groups():
+        for name in GROUPS[group]:
             assert table[name] is sizing[group]
+
+
+def test_foot_devices_come_from_their_groups():
+    sizing = load(SEED)
+    table = devices(sizing, FOOT_ORDER)
+    assert table == {"MD": sizing["foot_down"], "MXU": sizing["foot_up"]}
+    assert table["MD"] == Device("nfet_01v8", 2.0, 0.15)
+    assert table["MXU"] == Device("pfet_01v8", 4.0, 0.15)
+
+
+def test_cell_groups_split_bitcell_and_foot():
+    assert cell_groups() == ["pulldown", "pullup", "cutoff", "access",
+                             "read1", "read2"]
+    assert cell_groups(FOOT_ORDER) == ["foot_down", "foot_up"]
 
 
 def test_nm_rounds_to_integer_nanometres():
@@ -196,8 +211,9 @@ def test_hvt_on_cutoff_accepted(edited):
         "pfet_01v8_hvt"
 
 
-def test_hvt_on_pullup_rejected(edited):
-    rejected(edited("pullup", "model", "pfet_01v8_hvt"), "pullup.model",
+@pytest.mark.parametrize("group", ["pullup", "foot_up"])
+def test_hvt_outside_cutoff_rejected(edited, group):
+    rejected(edited(group, "model", "pfet_01v8_hvt"), f"{group}.model",
              "cutoff group only")
 
 

@@ -25,8 +25,7 @@ def seed():
 
 def render(sizing):
     lines = []
-    for group in GROUPS:
-        device = sizing[group]
+    for group, device in sizing.items():
         lines += [f"[{group}]", f'model = "{device["model"]}"',
                   f"w     = {device['w']}", f"l     = {device['l']}", ""]
     return "\n".join(lines)

@@ -33,3 +33,13 @@ l     = 0.15
 model = "nfet_01v8"
 w     = 0.795
 l     = 0.16
+
+[foot_down]
+model = "nfet_01v8"
+w     = 1.25
+l     = 0.2
+
+[foot_up]
+model = "pfet_01v8"
+w     = 3.5
+l     = 0.165

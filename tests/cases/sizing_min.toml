@@ -31,3 +31,13 @@ l     = 0.15
 model = "nfet_01v8"
 w     = 0.42
 l     = 0.15
+
+[foot_down]
+model = "nfet_01v8"
+w     = 0.42
+l     = 0.15
+
+[foot_up]
+model = "pfet_01v8"
+w     = 0.42
+l     = 0.15

@@ -34,3 +34,13 @@ l     = 0.15
 model = "nfet_01v8"
 w     = 0.42
 l     = 0.15
+
+[foot_down]           # MD
+model = "nfet_01v8"
+w     = 2.0
+l     = 0.15
+
+[foot_up]             # MXU
+model = "pfet_01v8"
+w     = 4.0
+l     = 0.15
