@@ -50,9 +50,13 @@ built yet" and has its row in ``signoff/pending``.
      - A write is done only when the latch is resolved to 0.8 VDD at
        t_res = 20 ns after WWL falls. A cell that fails at 0.9 V prints a
        margin of 0 V with a flag.
-     - Not built yet: write margin bench and its decision test
-       (``pd12t:spec:write_margin*``), pattern bench timing
-       (``pd12t:spec:pattern*``).
+     - ``benches/wm.sp`` with ``benches/resolved.ngs``, judged by the rows
+       ``write_margin``, ``write_margin_corners`` and ``write_margin_skew``
+       on the pair schematic. ``tests/test_wm_decision.py`` feeds the
+       decision an unresolved, a just resolved, a pulled-back and a
+       truncated waveform. ``tests/test_wm_bench.py`` shows that a cell
+       failing at 0.9 V prints 0 V without a bisection. The pattern bench
+       timing is not built yet (``pd12t:spec:pattern*``).
    * - R4
      - medium
      - A write model that stops at the inverter trip is about 100 times
@@ -60,7 +64,10 @@ built yet" and has its row in ``signoff/pending``.
      - Write regeneration, X recharge and the half-select dip are hand
        equations, each compared with simulation at tt_25 and sf_m40
        within 30 %.
-     - Not built yet (``atitune:hand_equations``).
+     - Not built yet (``atitune:hand_equations``). The pull-down step
+       alone, up to the trip of the right inverter, is compared with a
+       hand estimate from operating points in
+       ``tests/test_write_hand.py``.
    * - R5
      - high
      - Long-form benches and the search test take 17 to 40 minutes of a
@@ -109,7 +116,11 @@ built yet" and has its row in ``signoff/pending``.
        leakage as magnitudes.
      - The figure is the current from the rail sources, halved per cell,
        checked against the return current within 1 %.
-     - Not built yet: leak bench self-check (``pd12t:spec:hold_leakage*``).
+     - ``benches/leak.sp`` and ``atitune/leak.py``. ``tests/test_leak.py``
+       voids a run 1.01 % out of balance either way, and compares the
+       figure at ff_85 with the sum of single-device off currents. The row
+       is met on the pair schematic, and its main item waits for the pair
+       layout (``pd12t:spec:hold_leakage``).
    * - R11
      - low
      - A falling RWLB couples a stored-1 QB down by 54 mV at tt_25 and
@@ -124,9 +135,10 @@ Three further cases were found by reading the plan and the specification
 (issue 5, "Cases from a second review of the plan"). Each was run at sf_m40
 on a trial pair whose isolated write resolves by t_res, because the seed
 sizing does not resolve at that corner. The decks and their figures are in
-``runs/review2`` (``report.md``). All three cases held. The benches they
-concern are not built yet, so each rule below is written into the reason of
-the pending row of its bench.
+``runs/review2`` (``report.md``). All three cases held. The write margin
+bench now follows the rules of cases 1 to 3. The half-select and pattern
+benches are not built yet, so their rules stand in the reasons of their
+pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +156,10 @@ the pending row of its bench.
      - The write margin bench follows the tested write with writes to
        another row of the same column every t_cyc until t_res, in both
        polarities, and the written cell must hold its new data at t_res.
-     - Not built yet (``pd12t:spec:write_margin*``).
+     - ``benches/wm.sp`` pulses the written column line again every t_cyc
+       until t_res after WWL falls, and judges the latch from t_res to
+       t_res + t_cyc/2. The pulled-back waveform of
+       ``tests/test_wm_decision.py`` fails.
    * - 2
      - The nominal trial cell resolved in 14.7 ns and 12.8 ns, and three of
        20 mismatch samples missed t_res at the full 0.9 V level. A WWL
@@ -152,8 +167,9 @@ the pending row of its bench.
      - The project's ``write_margin_skew`` row in ``signoff/pd12t.toml``
        holds the 0.150 V write margin on 20 samples at ss_m40 and sf_m40.
        The search guard-bands the resolve time against t_res.
-     - Row added, bench not built yet (``pd12t:spec:write_margin*``,
-       ``atitune:search``).
+     - Run. The seed cell does not write at 0.9 V in any of the 40
+       samples, so the row stays open for the search
+       (``pd12t:spec:write_margin_skew*``, ``atitune:search``).
    * - 3
      - A column line falling 1 ns after WWL left the trial cell unresolved
        at t_res, and 2 ns brought the old data back. A lead of up to 2 ns
@@ -162,6 +178,9 @@ the pending row of its bench.
        both edges are stated in the datasheet, and the write margin,
        half-select and pattern benches run at those extremes. The lead
        at a row written one cycle earlier was not run.
-     - Not built yet (``pd12t:spec:write_margin*``,
-       ``pd12t:spec:half_select_*``, ``pd12t:spec:pattern*``,
-       ``atitune:datasheet``).
+     - The allowed window is a lead of up to 0.5 ns on either edge and no
+       lag. ``benches/wm.sp`` runs the wide window (rise 0.5 ns before
+       WWL, fall with it) and the narrow one (rise with WWL, fall 0.5 ns
+       before it). The half-select and pattern benches and the datasheet
+       are not built yet (``pd12t:spec:half_select_*``,
+       ``pd12t:spec:pattern*``, ``atitune:datasheet``).
