@@ -168,7 +168,8 @@ pending rows.
        holds the 0.150 V write margin on 20 samples at ss_m40 and sf_m40.
        The search guard-bands the resolve time against t_res.
      - Run. The seed cell does not write at 0.9 V in any of the 40
-       samples, so the row stays open for the search
+       samples (``runs/write_path/report.md``), so the row stays open for
+       the search
        (``pd12t:spec:write_margin_skew*``, ``atitune:search``).
    * - 3
      - A column line falling 1 ns after WWL left the trial cell unresolved
