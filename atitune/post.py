@@ -193,13 +193,18 @@ def wm_figures(folder):
 
 
 # ----------------------------------------------------------------------
-# Command line
+# Hold current
 # ----------------------------------------------------------------------
 
+# atitune.leak imports this module, so it is imported only when called
 def leak_figures(folder):
     from atitune.leak import leak_figures as figures
     return figures(folder)
 
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
 
 BENCHES = {"wm": wm_figures, "leak": leak_figures}
 

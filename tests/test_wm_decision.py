@@ -30,7 +30,7 @@ def waveform(name, dip=None):
     return points
 
 
-def decide(points, folder):
+def decide(points, folder, vector="let newdiff = v(wave)"):
     """Run resolved.ngs on a waveform; returns (resolved, t_resolve s)."""
     source = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     stop = points[-1][0]
@@ -42,7 +42,7 @@ RW wave 0 1k
 set num_threads=1
 set bench_dir = "{ROOT}/benches"
 tran 10p {stop:.6g} 0 20p
-let newdiff = v(wave)
+{vector}
 set t_fall  = {T_FALL}
 set t_check = {T_CHECK}
 set t_end   = {T_END}
@@ -95,22 +95,5 @@ def test_truncated_waveform_fails(tmp_path):
 
 # ngspice goes on after a failed let, so the error line voids the run
 def test_missing_decision_vector_fails(tmp_path):
-    points = waveform("wm_wave_inside.txt")
-    deck_points = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    deck = f"""wm decision without newdiff
-VW wave 0 PWL({deck_points})
-RW wave 0 1k
-.control
-set num_threads=1
-tran 10p 31n 0 20p
-set t_fall  = {T_FALL}
-set t_check = {T_CHECK}
-set t_end   = {T_END}
-set done    = {DONE}
-source {ROOT}/benches/resolved.ngs
-echo "resolved = $resolved"
-.endc
-.end
-"""
     with pytest.raises(SpiceError, match="invalid"):
-        run(deck, tmp_path, "decision")
+        decide(waveform("wm_wave_inside.txt"), tmp_path, vector="")

@@ -61,8 +61,8 @@ def main(spec, run):
         failing = sum(int(value["fails_at_vdd"]) for value in values.values())
         resolved = {sample: value["t_resolve_ns"] for sample, value in values.items()
                     if "t_resolve_ns" in value}
-        longest = (f"{resolved[max(resolved, key=resolved.get)]:.2f} (sample "
-                   f"{max(resolved, key=resolved.get)})") if resolved else "-"
+        slowest = max(resolved, key=resolved.get, default=None)
+        longest = f"{resolved[slowest]:.2f} (sample {slowest})" if slowest else "-"
         lines.append(f"| {corner}, {len(values)} | {values[low]['write_margin']:.3f} (sample {low}) "
                      f"| {failing} | {longest} |")
     print("\n".join(lines))
