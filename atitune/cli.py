@@ -20,6 +20,20 @@ def _layout(args):
     write_gds(args.sizing, args.out)
 
 
+def _fit(args):
+    from atitune.fits import generate
+
+    generate(args.out, args.folder, corners=args.corner, jobs=args.jobs)
+
+
+def _seed(args):
+    from atitune.seed import run
+
+    failing = run(args.sizing, args.bounds, args.out, args.fits)
+    if failing:
+        print(f"atitune seed: the seed is predicted to miss {', '.join(failing)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atitune")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,6 +51,23 @@ def main(argv=None):
     layout.add_argument("--sizing", default=str(ROOT / "sizing/pd12t.toml"))
     layout.add_argument("--out", default=str(ROOT / "build/gds/pd12t.gds"))
     layout.set_defaults(run=_layout)
+
+    fit = commands.add_parser("fit", help="fit the kit transistors at every corner")
+    fit.add_argument("--out", default=str(ROOT / "sizing/device_fits.csv"))
+    fit.add_argument("--folder", default=str(ROOT / "build/runs/fit"),
+                     help="run folders, one per corner")
+    fit.add_argument("--corner", action="append", default=None,
+                     help="fit this corner only (repeatable)")
+    fit.add_argument("--jobs", type=int, default=2)
+    fit.set_defaults(run=_fit)
+
+    seed = commands.add_parser("seed", help="seed sizes and search bounds from the hand equations")
+    seed.add_argument("--sizing", default=str(ROOT / "sizing/pd12t.toml"),
+                      help="sizes to start from, for the models and the layout")
+    seed.add_argument("--fits", default=str(ROOT / "sizing/device_fits.csv"))
+    seed.add_argument("--bounds", default=str(ROOT / "sizing/bounds.toml"))
+    seed.add_argument("--out", default=str(ROOT / "sizing/pd12t.toml"))
+    seed.set_defaults(run=_seed)
 
     args = parser.parse_args(argv)
     if args.command == "netlist" and args.out is None:

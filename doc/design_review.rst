@@ -64,10 +64,11 @@ built yet" and has its row in ``signoff/pending``.
      - Write regeneration, X recharge and the half-select dip are hand
        equations, each compared with simulation at tt_25 and sf_m40
        within 30 %.
-     - Not built yet (``atitune:hand_equations``). The pull-down step
-       alone, up to the trip of the right inverter, is compared with a
-       hand estimate from operating points in
-       ``tests/test_write_hand.py``.
+     - ``atitune/hand.py`` against the decks in ``benches/hand/`` in
+       ``tests/test_hand.py``, at tt_25 and sf_m40, with the table in
+       ``doc/hand_equations.rst``. The regeneration model runs through
+       t_res with the later column writes. Three comparisons miss and are
+       listed under ``atitune:hand_equations``.
    * - R5
      - high
      - Long-form benches and the search test take 17 to 40 minutes of a
@@ -107,7 +108,8 @@ built yet" and has its row in ``signoff/pending``.
        and 0.45 V read 6 mV instead of 64 mV.
      - gmin = 1e-15 in every simulation.
      - Partly built: ``[spice] options`` in ``signoff/pd12t.toml`` sets
-       gmin = 1e-15, and so do the review decks. The retention bench check
+       gmin = 1e-15, and so do the review decks and the device fit sweeps
+       of ``atitune fit``. The retention bench check
        between gmin 1e-15 and 1e-16 is not built yet
        (``pd12t:spec:retention*``).
    * - R10

@@ -2,34 +2,14 @@
 # spice.py   standalone ngspice runs of the benches for tests
 # ======================================================================
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
 from atitune import ROOT
+from atitune.corners import CORNERS, LIBRARY, PARAMS, SPINIT
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LIBRARY  = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT   = PDK_ROOT / "sky130A/libs.tech/ngspice/spinit"
-CELLS    = [ROOT / "cells/pd12t.spice", ROOT / "cells/pd12t_pair.spice"]
-
-# Bench parameters of every corner of the locked limits
-PARAMS = {"t_wp": 5e-9, "t_cyc": 10e-9, "t_res": 20e-9, "snm_ret": 0.020}
-
-CORNERS = {
-    "tt_25":  ("tt", 25),
-    "tt_m40": ("tt", -40),
-    "tt_85":  ("tt", 85),
-    "ss_m40": ("ss", -40),
-    "ss_85":  ("ss", 85),
-    "ff_m40": ("ff", -40),
-    "ff_85":  ("ff", 85),
-    "sf_m40": ("sf", -40),
-    "sf_85":  ("sf", 85),
-    "fs_m40": ("fs", -40),
-    "fs_85":  ("fs", 85),
-}
+CELLS = [ROOT / "cells/pd12t.spice", ROOT / "cells/pd12t_pair.spice"]
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import dataclasses
+import re
 
 import klayout.db as kdb
 import pytest
@@ -134,9 +135,13 @@ def test_command_writes_gds(tmp_path):
 
 def test_command_rejects_bad_sizing(tmp_path, capsys):
     bad = tmp_path / "bad.toml"
-    bad.write_text(SEED.read_text().replace("w     = 0.84", "w     = 0.415"))
+    text = SEED.read_text()
+    start = text.index("[access]")
+    end = text.index("[", start + 1)
+    bad.write_text(text[:start] + re.sub(r"w     = \S+", "w     = 0.415", text[start:end])
+                   + text[end:])
     assert main(["layout", "--sizing", str(bad), "--out", str(tmp_path / "x.gds")]) == 2
-    assert "access.w" in capsys.readouterr().err
+    assert "access.w = 0.415" in capsys.readouterr().err
     assert not (tmp_path / "x.gds").exists()
 
 

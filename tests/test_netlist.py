@@ -4,6 +4,7 @@
 
 import re
 
+
 import pytest
 
 from atitune import ROOT
@@ -150,7 +151,7 @@ def test_pair_read_back_matches_sizing(path, parametric):
 def test_pair_uses_the_foot_groups_only():
     sizing = load(SEED)
     text = render(sizing, cell="pd12t_pair")
-    assert "w=2.0 l=0.15" in text and "w=4.0 l=0.15" in text
+    assert "w=3.0 l=0.15" in text and "w=7.0 l=0.15" in text
     assert "w=0.84" not in text
 
 
@@ -244,7 +245,11 @@ def test_cli_netlist_params(tmp_path):
 
 def test_cli_bad_sizing(tmp_path, capsys):
     bad = tmp_path / "bad.toml"
-    bad.write_text(SEED.read_text().replace("w     = 0.84", "w     = 0.415"))
+    text = SEED.read_text()
+    start = text.index("[access]")
+    end = text.index("[", start + 1)
+    bad.write_text(text[:start] + re.sub(r"w     = \S+", "w     = 0.415", text[start:end])
+                   + text[end:])
     out = tmp_path / "pd12t.spice"
     assert main(["netlist", "--sizing", str(bad), "--out", str(out)]) == 2
     assert "access.w = 0.415 um is below the 0.42 um minimum width" in \

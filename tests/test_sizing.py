@@ -79,14 +79,14 @@ def test_seed_loads():
     sizing = load(SEED)
     assert list(sizing) == list(GROUPS)
     assert sizing["pulldown"] == Device("nfet_01v8", 1.0, 0.18)
-    assert sizing["access"] == Device("nfet_01v8", 0.84, 0.15)
+    assert sizing["access"] == Device("nfet_01v8", 0.42, 0.15)
     assert sizing["cutoff"].polarity == "p"
     assert sizing["read2"].polarity == "n"
-    assert (sizing["access"].w_nm, sizing["access"].l_nm) == (840, 150)
+    assert (sizing["access"].w_nm, sizing["access"].l_nm) == (420, 150)
 
 
 def test_written_seed_loads_the_same(edited):
-    assert load(edited("access", "w", 0.84)) == load(SEED)
+    assert load(edited("access", "w", 0.42)) == load(SEED)
 
 
 def test_hvt_case_loads():
@@ -117,8 +117,8 @@ def test_foot_devices_come_from_their_groups():
     sizing = load(SEED)
     table = devices(sizing, FOOT_ORDER)
     assert table == {"MD": sizing["foot_down"], "MXU": sizing["foot_up"]}
-    assert table["MD"] == Device("nfet_01v8", 2.0, 0.15)
-    assert table["MXU"] == Device("pfet_01v8", 4.0, 0.15)
+    assert table["MD"] == Device("nfet_01v8", 3.0, 0.15)
+    assert table["MXU"] == Device("pfet_01v8", 7.0, 0.15)
 
 
 def test_cell_groups_split_bitcell_and_foot():

@@ -32,6 +32,8 @@ It is read by the netlist template and by the layout generator.
 
 | Step | Source | Output |
 |---|---|---|
+| Device fits | `atitune/fits.py` (`atitune fit`) | `sizing/device_fits.csv` (committed) |
+| Seed and bounds | `atitune/hand.py`, `atitune/seed.py` (`atitune seed`) | `sizing/pd12t.toml`, `sizing/bounds.toml` (committed) |
 | Netlist | `templates/pd12t.spice.j2`, `atitune/netlist.py` | `cells/pd12t.spice` (committed), `build/cells/pd12t_params.spice` |
 | Pair netlist | `templates/pd12t_pair.spice.j2`, `atitune/netlist.py` | `cells/pd12t_pair.spice` (committed), `build/cells/pd12t_pair_params.spice` |
 | Layout | `atitune/layout/tech.py`, `atitune/layout/pd12t.py` | `build/gds/pd12t.gds` |
@@ -39,6 +41,12 @@ It is read by the netlist template and by the layout generator.
 
 After a change of sizing or template, `make cells` renders the committed
 netlist again. Sign-off compares it with the one just built.
+
+`atitune fit` sweeps the kit transistors at every corner and writes the
+fitted table, and fails when a fit is past its residual bound. `atitune
+seed` reads that table, writes the search bounds and the seed sizing, and
+prints the rows that the hand models predict the seed meets or misses.
+After a new seed, `make cells` and `make build` redraw the cell.
 
 The layout generator describes every device, contact, pad and via as a laygo2
 `UserDefinedTemplate` and places them on a 5 nm placement grid of a laygo2
@@ -109,11 +117,15 @@ pending, so a schematic item that fails also fails CI.
 
 ### 4.2 Hand checks
 
-`tests/test_write_hand.py` compares the time for MAL and MD to pull Q below
-the trip of the right inverter (`benches/hand/pulldown.sp`) at tt_25 and
-sf_m40 with an estimate from operating points. `tests/test_leak.py`
+`atitune/hand.py` holds the hand models of the write pull-down, the write
+regeneration, the X recharge, the half-select dip, the read and the hold
+current, with device fits from `sizing/device_fits.csv`.
+`tests/test_hand.py` compares each with a deck in `benches/hand/` (the hold
+current with `benches/leak.sp`) at tt_25 and sf_m40 within 30 %, and lists
+the comparisons that miss. The models, the fits and the comparison table
+are described in `doc/hand_equations.rst`. `tests/test_leak.py` also
 compares the hold current at ff_85 with the sum of the off currents of
-single devices. Both must agree within 30 %.
+single devices.
 
 ## 5. Faults
 

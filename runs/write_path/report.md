@@ -2,24 +2,24 @@
 
 # Write path figures of the seed sizing
 
-Figures of the pair schematic at each corner and on the mismatch samples, read from the run folders of signoff run signoff/pd12t.toml --only spec on 2026-12-25, on the sizing and benches of the commit that added this report. A margin of 0 V with fails_at_vdd = 1 means that the cell did not write at a WWL level of 0.9 V. A t_resolve_ns of 0 means that the latch resolved while WWL was high.
+Figures of the pair schematic at each corner and on the mismatch samples, read from the run folders of signoff run signoff/pd12t.toml on 2026-12-25, on the seed sizing written by atitune seed. A margin of 0 V with fails_at_vdd = 1 means that the cell did not write at a WWL level of 0.9 V. A t_resolve_ns of 0 means that the latch resolved while WWL was high.
 
 | Corner | write_margin (V) | fails_at_vdd | t_resolve_ns | static_margin (V) | ncurve_margin (V) | i_hold_na (nA) |
 |---|---|---|---|---|---|---|
-| tt_25 | 0.239 | 0 | 0.00 | 0.410 | 0.410 | 0.00109 |
-| tt_m40 | 0.169 | 0 | 3.25 | 0.440 | 0.440 | 0.00010 |
-| tt_85 | 0.288 | 0 | 0.00 | 0.375 | 0.375 | 0.09083 |
-| ss_m40 | 0.000 | 1 | - | 0.440 | 0.440 | 0.00010 |
-| ss_85 | 0.253 | 0 | 0.00 | 0.385 | 0.385 | 0.01738 |
-| ff_m40 | 0.218 | 0 | 0.00 | 0.440 | 0.440 | 0.00012 |
-| ff_85 | 0.309 | 0 | 0.00 | 0.360 | 0.360 | 0.54829 |
-| sf_m40 | 0.000 | 1 | - | 0.505 | 0.505 | 0.00011 |
-| sf_85 | 0.338 | 0 | 0.00 | 0.445 | 0.445 | 0.04053 |
-| fs_m40 | 0.127 | 0 | 0.00 | 0.375 | 0.375 | 0.00011 |
-| fs_85 | 0.232 | 0 | 0.00 | 0.305 | 0.305 | 0.53778 |
+| tt_25 | 0.260 | 0 | 0.00 | 0.410 | 0.410 | 0.00135 |
+| tt_m40 | 0.169 | 0 | 8.46 | 0.445 | 0.445 | 0.00010 |
+| tt_85 | 0.309 | 0 | 0.00 | 0.375 | 0.375 | 0.10139 |
+| ss_m40 | 0.000 | 1 | - | 0.445 | 0.445 | 0.00010 |
+| ss_85 | 0.274 | 0 | 0.00 | 0.385 | 0.385 | 0.02338 |
+| ff_m40 | 0.239 | 0 | 0.00 | 0.440 | 0.440 | 0.00012 |
+| ff_85 | 0.323 | 0 | 0.00 | 0.360 | 0.360 | 0.53188 |
+| sf_m40 | 0.000 | 1 | - | 0.510 | 0.510 | 0.00011 |
+| sf_85 | 0.359 | 0 | 0.00 | 0.445 | 0.445 | 0.04924 |
+| fs_m40 | 0.120 | 0 | 0.23 | 0.375 | 0.375 | 0.00012 |
+| fs_85 | 0.246 | 0 | 0.00 | 0.305 | 0.305 | 0.61079 |
 
 | Samples | Lowest write_margin (V) | Failing at 0.9 V | Longest t_resolve_ns |
 |---|---|---|---|
-| tt_25, 20 | 0.211 (sample 18) | 0 | 0.00 (sample 1) |
+| tt_25, 20 | 0.232 (sample 18) | 0 | 0.00 (sample 1) |
 | ss_m40, 20 | 0.000 (sample 1) | 20 | - |
 | sf_m40, 20 | 0.000 (sample 1) | 20 | - |
