@@ -16,10 +16,6 @@ DONE       = 0.8           # resolved when |Q - QB| reaches this share of VDD
 X_CLOSE    = 0.05          # X recharged when within this of the rail, V
 
 
-class HandError(ValueError):
-    pass
-
-
 # ----------------------------------------------------------------------
 # Devices of one sizing at one corner
 # ----------------------------------------------------------------------
@@ -50,8 +46,8 @@ class Cell:
         return 0.5 * (self.capacitance(group, "cg_on") + self.capacitance(group, "cg_off"))
 
     # node capacitances
-    def c_storage(self, read_gate=False):
-        """Q (or QB with read_gate) while it switches, in F.
+    def c_storage(self):
+        """Q while it switches, in F.
 
         Three drains, the pull-up's source node behind the two cut-off
         switches, the gates of the other inverter, the half of the own
@@ -61,7 +57,7 @@ class Cell:
                   + self.capacitance("access", "cd") + 2 * self.capacitance("cutoff", "cd"))
         gates = (self.gate("pullup") + self.gate("pulldown") + self.gate("access")
                  + 0.5 * self.capacitance("pullup", "cg_on"))
-        return drains + gates + (self.gate("read2") if read_gate else 0.0)
+        return drains + gates
 
     def c_q_write(self):
         """Q from the rail while it is written to 0, with MNR, MUL and MAL on, in F."""
