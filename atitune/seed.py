@@ -124,7 +124,6 @@ def predict(sizes, table, corners=CORNERS):
     cell = hand.Cell(sizes, "ss_m40", table)
     figures["rbl_droop"] = (hand.droop_time(cell, bitline_capacitance(cell, bitcell_height(sizes))),
                             "ss_m40")
-    gap = PARAMS["t_cyc"] - PARAMS["t_wp"]
     recharges = {corner: hand.recharge(hand.Cell(sizes, corner, table)) for corner in corners}
     slow = max(recharges, key=recharges.get)
     figures["x_recharge"] = (recharges[slow], slow)

@@ -63,3 +63,17 @@ def test_no_length_within_the_hold_current_fails(monkeypatch):
 def test_row_limits(row, inside, past):
     assert seed.meets(row, inside)
     assert not seed.meets(row, past)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_prediction_keeps_the_worst_corner(monkeypatch, order):
+    corners = ["tt_25", "sf_m40", "fs_85"][::order]
+    values = dict(zip(corners, (0.10, 0.20, 0.30)))
+    monkeypatch.setattr(seed.hand, "write_margin", lambda cell: values[cell.corner])
+    monkeypatch.setattr(seed.hand, "recharge", lambda cell: 1e-9 * values[cell.corner])
+    monkeypatch.setattr(seed.hand, "half_select_dip",
+                        lambda cell: {"dip": values.get(cell.corner, 0.0)})
+    figures = seed.predict(sizing.load(SIZING), fits.load(), corners=corners)
+    assert figures["write_margin"] == (0.10, corners[0])
+    assert figures["x_recharge"] == (1e-9 * 0.30, corners[2])
+    assert figures["half_select_disturb"][1] == ("fs_85" if order == 1 else "sf_m40")
