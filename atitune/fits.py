@@ -44,7 +44,9 @@ AC_FREQUENCY = 1e6
 
 PARAMETERS = ("vth", "alpha", "k", "n", "eta", "gb", "kv")
 CAPACITANCES = ("cg_on", "cg_off", "cd", "cgd")
-COLUMNS = (("model", "corner", "w", "l") + PARAMETERS + CAPACITANCES + ("rms", "worst"))
+LEAKAGES     = ("ioff", "junction")
+COLUMNS = (("model", "corner", "w", "l") + PARAMETERS + CAPACITANCES + LEAKAGES
+           + ("rms", "worst"))
 
 DEFAULT_TABLE = ROOT / "sizing/device_fits.csv"
 
@@ -117,12 +119,18 @@ def deck(corner):
         gate, drain, bulk = ("gp", "dp", "bp") if model.startswith("p") else ("g", "d", "b")
         lines += [f"VG{index} {gate} g{index} 0",
                   f"VD{index} {drain} d{index} 0",
-                  f"X{index} d{index} g{index} 0 {bulk} sky130_fd_pr__{model} w={width} l={length}"]
+                  f"VB{index} {bulk} b{index} 0",
+                  f"X{index} d{index} g{index} 0 b{index} sky130_fd_pr__{model} "
+                  f"w={width} l={length}"]
 
     count = len(sizes())
     drains = " ".join(f"i(vd{index})" for index in range(count))
     gates = " ".join(f"i(vg{index})" for index in range(count))
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    bulks = " ".join(f"i(vb{index})" for index in range(count))
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "", "* off current and drain junction leakage under the full rail",
+              f"alter vd dc={V_MAX}", "op", f"wrdata ioff.txt {drains}",
+              f"wrdata junction.txt {bulks}", ""]
     for name, swept, gate, drain, bulk in SWEEPS:
         lines.append(f"alter vb dc={-bulk}")
         if swept == "vg":
@@ -166,7 +174,7 @@ def measure(corner, folder):
 
     count = len(sizes())
     data = {}
-    for name in [sweep[0] for sweep in SWEEPS] + list(CAPACITANCES):
+    for name in [sweep[0] for sweep in SWEEPS] + list(CAPACITANCES) + list(LEAKAGES):
         path = folder / f"{name}.txt"
         if not path.exists():
             raise FitError(f"{path}: not written by ngspice")
@@ -176,8 +184,9 @@ def measure(corner, folder):
         if table.shape[1] != expected:
             raise FitError(f"{path}: {table.shape[1]} columns, expected {expected}")
         if complex_values:
-            imaginary = table[0, 2::2] if table.shape[1] == 1 + 2 * count else None
-            data[name] = np.abs(imaginary) / (2 * math.pi * AC_FREQUENCY)
+            data[name] = np.abs(table[0, 2::2]) / (2 * math.pi * AC_FREQUENCY)
+        elif name in LEAKAGES:
+            data[name] = np.abs(table[0, 1:])
         else:
             data[name] = (table[:, 0], np.abs(table[:, 1:]))
     return data
@@ -264,7 +273,7 @@ def fit_corner(corner, folder):
         except FitError as error:
             raise FitError(f"{model} {width}/{length} at {corner}: {error}") from None
         rows.append({"model": model, "corner": corner, "w": width, "l": length, **params,
-                     **{name: data[name][index] for name in CAPACITANCES},
+                     **{name: data[name][index] for name in CAPACITANCES + LEAKAGES},
                      "rms": rms, "worst": worst})
     return rows
 
@@ -321,6 +330,8 @@ class Fit:
     cg_off: float
     cd: float
     cgd: float
+    ioff: float
+    junction: float
 
 
 class Table:
@@ -378,6 +389,21 @@ class Table:
         return w * total
 
 
+    def leakage(self, model, corner, w, l, kind):
+        """Measured leakage in A of a W/L device under the full rail, gate off.
+
+        ioff is the drain current, junction the drain junction's share of
+        it. Both are interpolated in the log, like the currents.
+        """
+        if kind not in LEAKAGES:
+            raise FitError(f"unknown leakage {kind}")
+        log_current = 0.0
+        for (wi, li), weight in self._corners_of(model, corner, w, l):
+            per_width = getattr(self.fits[(model, corner, wi, li)], kind) / wi
+            log_current += weight * math.log(max(per_width, 1e-30))
+        return w * math.exp(log_current)
+
+
 def load(path=DEFAULT_TABLE):
     """Read a fit table written by generate; anything garbled raises FitError."""
     path = Path(path)
@@ -417,7 +443,7 @@ def load(path=DEFAULT_TABLE):
         if key in fits:
             raise FitError(f"{name}: line {number} repeats {key[0]} {key[2]}/{key[3]} at {key[1]}")
         fits[key] = Fit({p: values[p] for p in PARAMETERS},
-                        *(values[name] for name in CAPACITANCES))
+                        *(values[name] for name in CAPACITANCES + LEAKAGES))
 
     corners = {key[1] for key in fits}
     for corner, (model, width, length) in itertools.product(corners, sizes()):

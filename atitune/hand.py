@@ -351,21 +351,31 @@ def x_after(cell, gap, x_start=0.0, points=200):
     return float(np.interp(gap, times, x))
 
 
+def conductance(cell, group, step=0.01):
+    """Small-signal channel conductance in S of a fully on device."""
+    return float(cell.current(group, VDD, step)) / step
+
+
 def half_select_dip(cell, x_start=None, tables=None):
     """Dip in V of a column half-selected stored 1, the larger of two causes.
 
     Sharing: X starts at x_start, by default where MXU has taken it in the
     gap t_cyc - t_wp after a write of the row, and Q shares its charge with
     X through MAL over t_wp while MUL restores it through MPL2 and MXU
-    recharges X. Edge: when WLA falls, its overlap with the drains of MAL
-    and MPL1 couples Q and the pull-up source node down together.
+    recharges X. Edge: when WLA falls, its overlap with the drain of MAL
+    couples Q down. Its overlap with the drain of MPL1 kicks the pull-up
+    source node, and that kick reaches Q in the ratio of the conductance
+    of MUL to that of MUL and the two cut-off switches, which hold the
+    node to the rail.
     """
     if x_start is None:
         x_start = x_after(cell, PARAMS["t_cyc"] - PARAMS["t_wp"])
     trace = transient(cell, lambda t: (VDD, 0.0), VDD, 0.0, x_start, PARAMS["t_wp"], tables,
                       step_max=2e-12)
     sharing = float(VDD - trace.q.min())
-    coupling = cell.capacitance("access", "cgd") + cell.capacitance("cutoff", "cgd")
+    share = conductance(cell, "pullup") / (conductance(cell, "pullup")
+                                           + 2 * conductance(cell, "cutoff"))
+    coupling = cell.capacitance("access", "cgd") + share * cell.capacitance("cutoff", "cgd")
     edge = VDD * coupling / (cell.c_storage() + coupling)
     return {"dip": max(sharing, edge), "sharing": sharing, "edge": edge, "x_start": x_start}
 
@@ -397,17 +407,29 @@ def droop_time(cell, c_bitline, droop=0.1, points=41):
 
 
 def hold_leakage(cell):
-    """Hold current in A per cell: off pull-up, pull-down and access, half of MD.
+    """Hold current in A per cell, from the off currents and junctions.
 
     The stored 0 side has its pull-up off under the full rail through the
     conducting cut-off switches and its access device off between X at the
     rail and the 0. The stored 1 side has its pull-down off. The pair
-    shares MD, which is off with X at the rail.
+    shares MD, which is off with X at the rail. The off currents are the
+    measured ones of the fit table, each with its drain junction. Six more
+    n-type junctions sit under the rail with no channel current: both
+    sides of the other access device and both sides of MR1 and MR2.
     """
+    def off(group):
+        device = cell.sizing[group]
+        return cell.table.leakage(device.model, cell.corner, device.w, device.l, "ioff")
+
+    def junction(group):
+        device = cell.sizing[group]
+        return cell.table.leakage(device.model, cell.corner, device.w, device.l, "junction")
+
     parts = {
-        "pullup":    float(cell.current("pullup", 0.0, VDD)),
-        "pulldown":  float(cell.current("pulldown", 0.0, VDD)),
-        "access":    float(cell.current("access", 0.0, VDD)),
-        "foot_down": 0.5 * float(cell.current("foot_down", 0.0, VDD)),
+        "pullup":    off("pullup"),
+        "pulldown":  off("pulldown"),
+        "access":    off("access") + 2 * junction("access"),
+        "foot_down": 0.5 * off("foot_down"),
+        "read":      2 * junction("read1") + 2 * junction("read2"),
     }
     return sum(parts.values()), parts

@@ -67,8 +67,8 @@ built yet" and has its row in ``signoff/pending``.
      - ``atitune/hand.py`` against the decks in ``benches/hand/`` in
        ``tests/test_hand.py``, at tt_25 and sf_m40, with the table in
        ``doc/hand_equations.rst``. The regeneration model runs through
-       t_res with the later column writes. Three comparisons miss and are
-       listed under ``atitune:hand_equations``.
+       t_res with the later column writes. Every comparison agrees
+       within 30 %.
    * - R5
      - high
      - Long-form benches and the search test take 17 to 40 minutes of a

@@ -31,6 +31,9 @@ I_D-V_DS at V_GS = 0.9, 0.6 and 0.4 V) above a floor of 1 pA. The points
 with the gate off or fully on carry ten times the weight, because the
 devices of the cell sit there. The gate capacitance on and off, the drain
 capacitance and the gate-to-drain capacitance come from a 1 MHz AC run.
+The off current (V_GS = 0, V_DS = 0.9 V) and the drain junction's share of
+it are stored as measured, because below 1 pA the junctions set the off
+current and the fit does not describe them.
 
 The generator fails when a fit is past either bound of the table below.
 Between fitted sizes, ln(I/W) and C/W are interpolated in ln W and ln L,
@@ -77,16 +80,20 @@ The six models are listed below. Each works on one sizing at one corner.
      - The larger of two causes. Charge sharing of a stored 1 with X
        through MAL over t_wp, against MUL and MPL2 and with MXU
        recharging X. The WLA fall coupled through the gate-to-drain
-       overlap of MAL and MPL1.
-     - ΔV = VDD (C_gd,MAL + C_gd,MPL1)/(C_Q + C_gd)
+       overlap of MAL into Q, and of MPL1 into the pull-up source node,
+       whose kick reaches Q in the ratio s of the conductance of MUL to
+       that of MUL and the two cut-off switches.
+     - ΔV = VDD (C_gd,MAL + s C_gd,MPL1)/(C_Q + C_gd,MAL + s C_gd,MPL1)
    * - Read
      - MR1 and MR2 in series, the node between them solved for equal
        currents, discharge a bitline of capacitance C_RBL by 100 mV.
      - t = (C_RBL + C_d,MR1) ∫ dV/I_stack
    * - Hold leakage
      - Per cell, the off pull-up under the rail, the off pull-down, the off
-       access device between X at the rail and the stored 0, and half of MD.
-     - I = I_off,MUR + I_off,MNL + I_off,MAR + I_off,MD/2
+       access device between X at the rail and the stored 0, half of MD,
+       and six n-type junctions under the rail with no channel current
+       (both sides of MAL, MR1 and MR2).
+     - I = I_off,MUR + I_off,MNL + I_off,MAR + I_off,MD/2 + 6 I_j
 
 The node capacitances are sums of the fitted device capacitances at the
 state the node is in. QB while it rises carries its own drains, 1.5 times
@@ -144,14 +151,14 @@ is compared instead. The figures below were printed by
      - −6 %
    * - Half-select dip
      - tt_25
-     - 30.8 mV
+     - 22.3 mV
      - 29.4 mV
-     - +5 %
+     - −24 %
    * - Half-select dip
      - sf_m40
-     - 31.5 mV
+     - 22.6 mV
      - 21.3 mV
-     - +48 %, miss
+     - +6 %
    * - RBL droop, 20 fF
      - tt_25
      - 0.404 ns
@@ -164,28 +171,31 @@ is compared instead. The figures below were printed by
      - −11 %
    * - Hold leakage
      - tt_25
-     - 2.5 pA
-     - 1.4 pA
-     - +87 %, miss
+     - 1.352 pA
+     - 1.352 pA
+     - 0 %
    * - Hold leakage
      - sf_m40
-     - 0.005 pA
-     - 0.11 pA
-     - −95 %, miss
+     - 0.109 pA
+     - 0.108 pA
+     - 0 %
    * - Hold leakage
      - ff_85
-     - 0.477 nA
      - 0.532 nA
-     - −10 %
+     - 0.532 nA
+     - 0 %
 
-Three comparisons miss, and they are listed in ``tests/test_hand.py`` and
-under ``atitune:hand_equations`` in ``signoff/pending``. The hold leakage
-at tt_25 and sf_m40 is below the 1 pA floor of the fits, where junction
-leakage that the fitted model lacks sets the simulated current. At ff_85,
-the corner of the leakage row, the two agree. The half-select dip at
-sf_m40 is overestimated because the model treats the pull-up source node
-and Q as one node during the WLA edge, while at sf_m40 MUL is too slow to
-pass the charge in that time. The X recharge at tt_25 agrees only just.
+Every comparison agrees within 30 %. The X recharge at tt_25 and the
+half-select dip at tt_25 are the closest to the bound. The hold leakage
+agrees to the digit, because the model sums the measured off currents of
+single devices at the fitted sizes of the seed, and the cell adds no other
+path. At sf_m40 the 0.11 pA per cell is set by the junctions, about 11 fA
+each. Two earlier forms of the models missed, and were changed. With the
+fitted current at V_GS = 0 and no junctions, the hold current came out at
+2.5 pA against 1.4 pA at tt_25 and 0.005 pA against 0.11 pA at sf_m40.
+With the whole MPL1 kick on Q, the dip at sf_m40 came out at 31.5 mV
+against 21.3 mV, because there MUL is too slow to pass the kick before the
+cut-off switches restore the node.
 
 The write margin bisected on the regeneration model is compared with the
 wm bench figures of sign-off at all 11 corners in
@@ -198,7 +208,7 @@ wm bench figures of sign-off at all 11 corners in
 ``sizing/pd12t.toml``. The bounds keep the bitcell within 60 um2 on the
 layout generator's placement and within the fitted sizes. The pull-up
 length is bounded below by the hold current, because at L = 0.15 um even
-the least leaking width draws 1.30 nA at ff_85 (0.20 nA at 0.18 um). It is
+the least leaking width draws 1.36 nA at ff_85 (0.18 nA at 0.18 um). It is
 bounded above by the write, because at 0.5 um no width writes at tt_25
 with WWL at 0.75 V behind the widest cut-off switch.
 
@@ -220,10 +230,12 @@ next write of the column then pulls Q back up through MAL. The seed
 3.0/0.15 um, MXU 7.0/0.15 um, read stack 0.42/0.15 um, pull-down kept at
 1.0/0.18 um) is predicted to write at 8 of the 11 corners and to meet the
 other rows. The seed depends on the sizing it starts from, because the
-layout area and the devices not yet chosen enter each step. The figures
-below were printed by the last of three chained runs of ``atitune seed``,
-the first started from the sizing of commit 10bae08 and each later one
-from the sizing that the one before wrote.
+layout area and the devices not yet chosen enter each step. It was found
+by three chained runs of ``atitune seed``, the first started from the
+sizing of commit 10bae08 and each later one from the sizing that the one
+before wrote. Started from the seed itself, ``atitune seed`` writes the
+same sizing and bounds again, and the figures below were printed by that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +249,7 @@ from the sizing that the one before wrote.
      - ss_m40
      - at least 0.150 V, missed
    * - hold_leakage
-     - 0.477 nA
+     - 0.532 nA
      - ff_85
      - at most 1 nA
    * - rbl_droop
@@ -249,7 +261,7 @@ from the sizing that the one before wrote.
      - sf_m40
      - at most 5 ns
    * - half_select_disturb
-     - 0.036 V
+     - 0.024 V
      - fs_85
      - at most 0.090 V
 

@@ -98,9 +98,8 @@ def test_fit_just_past_a_bound_fails(rms, worst, word):
 
 
 def test_generator_fails_on_a_poor_fit(tmp_path, monkeypatch):
-    rows = [{**row(0.1, 0.1), **{name: 1.0 for name in fits.PARAMETERS + fits.CAPACITANCES}},
-            {**row(fits.RMS_BOUND + 0.01, 0.1),
-             **{name: 1.0 for name in fits.PARAMETERS + fits.CAPACITANCES}}]
+    values = {name: 1.0 for name in fits.PARAMETERS + fits.CAPACITANCES + fits.LEAKAGES}
+    rows = [{**row(0.1, 0.1), **values}, {**row(fits.RMS_BOUND + 0.01, 0.1), **values}]
     monkeypatch.setattr(fits, "fit_corner", lambda corner, folder: rows)
     monkeypatch.setattr(fits, "ProcessPoolExecutor", SerialPool)
     with pytest.raises(FitError, match="1 fits past their residual bound"):

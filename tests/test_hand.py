@@ -20,15 +20,7 @@ AGREEMENT = 0.30
 
 # Comparisons that miss the agreement, with their figures. Each stays
 # listed until it agrees, and a listed case that starts to agree fails.
-MISSES = {
-    ("half_select_dip", "sf_m40"):
-        "hand 31.5 mV against 21.2 mV simulated (+48 %), the WLA edge reaches Q through "
-        "MUL more slowly than the model's shared node assumes when the pfets are slow",
-    ("hold_leakage", "tt_25"):
-        "hand 2.5 pA against 1.4 pA simulated (+87 %), below the 1 pA floor of the fits",
-    ("hold_leakage", "sf_m40"):
-        "hand 0.005 pA against 0.11 pA simulated (-95 %), below the 1 pA floor of the fits",
-}
+MISSES = {}
 
 
 def compare(model, corner, hand_value, simulated):

@@ -121,8 +121,8 @@ pending, so a schematic item that fails also fails CI.
 regeneration, the X recharge, the half-select dip, the read and the hold
 current, with device fits from `sizing/device_fits.csv`.
 `tests/test_hand.py` compares each with a deck in `benches/hand/` (the hold
-current with `benches/leak.sp`) at tt_25 and sf_m40 within 30 %, and lists
-the comparisons that miss. The models, the fits and the comparison table
+current with `benches/leak.sp`) at tt_25 and sf_m40 within 30 %. A
+comparison that misses is listed in the test with its figures. The models, the fits and the comparison table
 are described in `doc/hand_equations.rst`. `tests/test_leak.py` also
 compares the hold current at ff_85 with the sum of the off currents of
 single devices.
