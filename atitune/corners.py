@@ -1,33 +1,60 @@
 # ======================================================================
-# corners.py   corners and bench parameters of the locked limits
+# corners.py   corners, bench parameters and limits of the specification
 # ======================================================================
 
 import os
+import tomllib
 from pathlib import Path
 
-VDD = 0.9
+from atitune import ROOT
 
-# Bench parameters, equal at every corner
-PARAMS = {"t_wp": 5e-9, "t_cyc": 10e-9, "t_res": 20e-9, "snm_ret": 0.020}
-
-# name: (process, temperature in C)
-CORNERS = {
-    "tt_25":  ("tt", 25),
-    "tt_m40": ("tt", -40),
-    "tt_85":  ("tt", 85),
-    "ss_m40": ("ss", -40),
-    "ss_85":  ("ss", 85),
-    "ff_m40": ("ff", -40),
-    "ff_85":  ("ff", 85),
-    "sf_m40": ("sf", -40),
-    "sf_85":  ("sf", 85),
-    "fs_m40": ("fs", -40),
-    "fs_85":  ("fs", 85),
-}
+LIMITS_FILE = ROOT / "signoff/pd12t.limits.toml"
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY  = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 SPINIT   = PDK_ROOT / "sky130A/libs.tech/ngspice/spinit"
+
+
+class LimitsError(ValueError):
+    pass
+
+
+def _read(path=LIMITS_FILE):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LimitsError(f"{path}: cannot be read ({error})") from None
+
+
+def _corners(table):
+    corners, params, vdd = {}, None, None
+    for entry in table.get("corner", []):
+        corners[entry["name"]] = (entry["process"], entry["temp"])
+        if params not in (None, entry["params"]) or vdd not in (None, entry["vdd"]):
+            raise LimitsError(f"{LIMITS_FILE.name}: the corners differ in vdd or params")
+        params, vdd = entry["params"], entry["vdd"]
+    if not corners:
+        raise LimitsError(f"{LIMITS_FILE.name}: no [[corner]]")
+    return corners, dict(params), float(vdd)
+
+
+_TABLE = _read()
+
+# name: (process, temperature in C), and the rail and bench parameters,
+# equal at every corner
+CORNERS, PARAMS, VDD = _corners(_TABLE)
+
+
+def limit(row, table=_TABLE):
+    """(sense, value) of a [[spec]] row: ("min" or "max", value in its unit)."""
+    for entry in table.get("spec", []):
+        if entry.get("name") == row:
+            senses = [sense for sense in ("min", "max") if sense in entry]
+            if len(senses) != 1:
+                raise LimitsError(f"{LIMITS_FILE.name}: row {row} has no single min or max")
+            return senses[0], float(entry[senses[0]])
+    raise LimitsError(f"{LIMITS_FILE.name}: no row {row}")
 
 
 def kelvin(corner):

@@ -41,30 +41,34 @@ class Cell:
         device = self.sizing[group]
         return self.table.capacitance(device.model, self.corner, device.w, device.l, kind)
 
+    def leakage(self, group, kind):
+        device = self.sizing[group]
+        return self.table.leakage(device.model, self.corner, device.w, device.l, kind)
+
     def gate(self, group):
         """Switching gate load in F, the mean of the on and off values."""
         return 0.5 * (self.capacitance(group, "cg_on") + self.capacitance(group, "cg_off"))
 
     # node capacitances
+    def storage_drains(self):
+        """Drains on Q or QB, with the pull-up's source node behind the switches, in F."""
+        return (2 * self.capacitance("pullup", "cd") + self.capacitance("pulldown", "cd")
+                + self.capacitance("access", "cd") + 2 * self.capacitance("cutoff", "cd"))
+
     def c_storage(self):
         """Q while it switches, in F.
 
-        Three drains, the pull-up's source node behind the two cut-off
-        switches, the gates of the other inverter, the half of the own
+        The drains, the gates of the other inverter, the half of the own
         pull-up channel that couples to the node, and the access gate.
         """
-        drains = (2 * self.capacitance("pullup", "cd") + self.capacitance("pulldown", "cd")
-                  + self.capacitance("access", "cd") + 2 * self.capacitance("cutoff", "cd"))
-        gates = (self.gate("pullup") + self.gate("pulldown") + self.gate("access")
-                 + 0.5 * self.capacitance("pullup", "cg_on"))
-        return drains + gates
+        return (self.storage_drains() + self.gate("pullup") + self.gate("pulldown")
+                + self.gate("access") + 0.5 * self.capacitance("pullup", "cg_on"))
 
     def c_q_write(self):
         """Q from the rail while it is written to 0, with MNR, MUL and MAL on, in F."""
-        drains = (2 * self.capacitance("pullup", "cd") + self.capacitance("pulldown", "cd")
-                  + self.capacitance("access", "cd") + 2 * self.capacitance("cutoff", "cd"))
-        return (drains + self.capacitance("pulldown", "cg_on") + self.capacitance("pullup", "cg_off")
-                + self.capacitance("access", "cg_on") + 0.5 * self.capacitance("pullup", "cg_on"))
+        return (self.storage_drains() + self.capacitance("pulldown", "cg_on")
+                + self.capacitance("pullup", "cg_off") + self.capacitance("access", "cg_on")
+                + 0.5 * self.capacitance("pullup", "cg_on"))
 
     def c_qb_regen(self):
         """QB while it rises from 0 behind a written Q, in F.
@@ -208,9 +212,13 @@ class Tables:
                            lambda a, b: self.cell.nmos("access", wla, a, b), q, x)
 
     def foot(self, wwl, x):
-        return self.lookup(("foot", wwl), lambda level, v: (
-            self.cell.current("foot_up", VDD - wwl, VDD - v)
-            - self.cell.current("foot_down", wwl, v)), x, x)
+        """MXU less MD current into X."""
+        table = self.cache.get(("foot", wwl))
+        if table is None:
+            table = self.cache[("foot", wwl)] = (
+                self.cell.current("foot_up", VDD - wwl, VDD - self.volts)
+                - self.cell.current("foot_down", wwl, self.volts))
+        return float(np.interp(x, self.volts, table))
 
 
 def bilinear(grid, table, a, b):
@@ -232,7 +240,7 @@ class Trace:
 
 
 def transient(cell, lines, q, qb, x, t_end, tables=None, step_max=20e-12):
-    """Q, QB and X of one cell and its X over time, by explicit steps.
+    """Q and QB of one cell and X of its pair over time, by explicit steps.
 
     lines(t) gives (WLA, WWL) at time t, with WLB low. Each step moves no
     node by more than 1 % of VDD. The mate's access devices are off and
@@ -418,12 +426,10 @@ def hold_leakage(cell):
     sides of the other access device and both sides of MR1 and MR2.
     """
     def off(group):
-        device = cell.sizing[group]
-        return cell.table.leakage(device.model, cell.corner, device.w, device.l, "ioff")
+        return cell.leakage(group, "ioff")
 
     def junction(group):
-        device = cell.sizing[group]
-        return cell.table.leakage(device.model, cell.corner, device.w, device.l, "junction")
+        return cell.leakage(group, "junction")
 
     parts = {
         "pullup":    off("pullup"),

@@ -7,13 +7,13 @@ from dataclasses import replace
 from pathlib import Path
 
 from atitune import fits, hand, sizing
-from atitune.corners import CORNERS, PARAMS, VDD
+from atitune.corners import CORNERS, PARAMS, VDD, limit
 
-# Rows of the specification that the hand equations predict
-WRITE_MARGIN_MIN = 0.150   # V, every corner
-LEAKAGE_MAX      = 1.0e-9  # A per cell, ff_85
-DROOP_MAX        = 5.0e-9  # s, ss_m40
-DIP_MAX          = 0.090   # V
+# Rows of the specification that the hand equations predict, in V, A and s
+WRITE_MARGIN_MIN = limit("write_margin")[1]
+LEAKAGE_MAX      = limit("hold_leakage")[1] * 1e-9
+DROOP_MAX        = limit("rbl_droop")[1] * 1e-9
+DIP_MAX          = limit("half_select_disturb")[1]
 
 # Area stated for the bounds, and the bitline of the droop row
 AREA_MAX_UM2   = 60.0
@@ -47,15 +47,23 @@ def with_size(sizes, group, **change):
     return updated
 
 
-def area_um2(sizes):
-    from atitune.layout.pd12t import bbox_um
+def bbox_um(sizes):
+    """Width and height of the bitcell in um, from the layout generator's placement."""
+    from atitune.layout.pd12t import bbox_um as placement
 
+    return placement(sizes)
+
+
+def area_um2(sizes):
     width, height = bbox_um(sizes)
     return width * height
 
 
 def bitline_capacitance(cell, height_um):
-    """RBL of the column: every MR1 drain and the met2 wire, in F."""
+    """RBL of the column in F: the MR1 drains of the 15 other cells and the wire.
+
+    droop_time adds the drain of the reading cell itself.
+    """
     return (BITLINE_CELLS - 1) * cell.capacitance("read1", "cd") + \
         BITLINE_CELLS * height_um * WIRE_F_PER_UM
 
@@ -122,7 +130,7 @@ def predict(sizes, table, corners=CORNERS):
     figures["write_margin"] = (margins[worst], worst)
     figures["hold_leakage"] = (hand.hold_leakage(hand.Cell(sizes, "ff_85", table))[0], "ff_85")
     cell = hand.Cell(sizes, "ss_m40", table)
-    figures["rbl_droop"] = (hand.droop_time(cell, bitline_capacitance(cell, bitcell_height(sizes))),
+    figures["rbl_droop"] = (hand.droop_time(cell, bitline_capacitance(cell, bbox_um(sizes)[1])),
                             "ss_m40")
     recharges = {corner: hand.recharge(hand.Cell(sizes, corner, table)) for corner in corners}
     slow = max(recharges, key=recharges.get)
@@ -132,12 +140,6 @@ def predict(sizes, table, corners=CORNERS):
     deep = max(dips, key=dips.get)
     figures["half_select_disturb"] = (dips[deep], deep)
     return figures
-
-
-def bitcell_height(sizes):
-    from atitune.layout.pd12t import bbox_um
-
-    return bbox_um(sizes)[1]
 
 
 LIMITS = {
@@ -180,7 +182,7 @@ def seed(start, table, limits, log):
     for width in widths_up_to(limits["read1"]["w"][1]):
         trial = with_size(with_size(sizes, "read1", w=width, l=0.15), "read2", w=width, l=0.15)
         cell = hand.Cell(trial, "ss_m40", table)
-        if hand.droop_time(cell, bitline_capacitance(cell, bitcell_height(trial))) <= DROOP_MAX:
+        if hand.droop_time(cell, bitline_capacitance(cell, bbox_um(trial)[1])) <= DROOP_MAX:
             sizes = trial
             break
     log(f"  read1 and read2: {sizes['read1'].w}/{sizes['read1'].l} um")

@@ -109,7 +109,8 @@ The hold leakage is compared with ``benches/leak.sp`` and is checked at
 ff_85 as well, the corner of its row. When the simulated write does not
 resolve, the two must agree on that, and the rise of QB while WWL is high
 is compared instead. The figures below were printed by
-``pytest -s tests/test_hand.py`` on the seed sizing of section 4.
+``pytest -s tests/test_hand.py`` on 2026-12-25, with the models of commit
+350f4d8 and the seed sizing of section 4.
 
 .. list-table::
    :header-rows: 1
