@@ -52,13 +52,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Each stage prints its wall time, so a slow stage shows in the CI log
+# Each stage prints its wall time, so a slow stage shows in the CI log.
+# The unit tests run after the build, because the read bitline test
+# takes its capacitance from the extracted cell.
 test:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory unit || exit 1; \
-	now=$$(date +%s); echo "stage unit: $$((now - start)) s"; start=$$now; \
 	$(MAKE) --no-print-directory build || exit 1; \
 	now=$$(date +%s); echo "stage build: $$((now - start)) s"; start=$$now; \
+	$(MAKE) --no-print-directory unit || exit 1; \
+	now=$$(date +%s); echo "stage unit: $$((now - start)) s"; start=$$now; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	now=$$(date +%s); echo "stage signoff: $$((now - start)) s"; \
 	$(MAKE) --no-print-directory pending; \

@@ -76,16 +76,26 @@ built yet" and has its row in ``signoff/pending``.
      - Short bench forms, a one-generation search test, and stage times
        in the CI log.
      - Partly built: ``make test`` prints the time of each stage. The
-       short bench forms and the search test are not built yet.
+       hold and read benches run in their short forms: ``benches/snm.sp``
+       sweeps in 5 mV steps, ``benches/retention.sp`` tries 10 rails per
+       gmin value, and ``benches/rbl.sp`` makes three transient runs. CI
+       stage times and the number of spec runs are in the closing note
+       of each issue. The short wm form exists, and the halfsel and
+       pattern forms and the search test are not built yet.
    * - R6
      - high
      - Retention lost 4 of 20 seeds at fs_85 while the tt_25 samples
        passed.
      - Skew rows hold SNM, retention and half-select on 20 seeds at fs_85
        and sf_m40. The search guard band is three standard deviations.
-     - Partly built: the skew rows are in the locked limits included by
-       ``signoff/pd12t.toml`` and stay pending until their benches exist.
-       The guard band is not built yet (``atitune:search``).
+     - Partly built: ``hold_snm_skew`` and ``retention_skew`` are judged
+       by ``benches/snm.sp`` and ``benches/retention.sp`` on the extracted
+       pd12t, 20 samples each at fs_85 and sf_m40, and both are met. In
+       ``signoff run signoff/pd12t.toml --only spec`` (2026-12-25) the
+       lowest hold SNM was 0.314 V and the highest retention rail
+       0.411 V, both at fs_85 sample 8. The half-select skew row
+       (``pd12t:spec:half_select_*``) and the guard band
+       (``atitune:search``) are not built yet.
    * - R7
      - medium
      - A size outside the model bins stops ngspice parsing and later
@@ -107,11 +117,15 @@ built yet" and has its row in ``signoff/pending``.
      - With the default gmin the hold SNM of an L = 0.3 um cell at sf_m40
        and 0.45 V read 6 mV instead of 64 mV.
      - gmin = 1e-15 in every simulation.
-     - Partly built: ``[spice] options`` in ``signoff/pd12t.toml`` sets
-       gmin = 1e-15, and so do the review decks and the device fit sweeps
-       of ``atitune fit``. The retention bench check
-       between gmin 1e-15 and 1e-16 is not built yet
-       (``pd12t:spec:retention*``).
+     - ``[spice] options`` in ``signoff/pd12t.toml`` sets gmin = 1e-15,
+       and so do the review decks and the device fit sweeps of
+       ``atitune fit``. ``benches/retention.sp`` repeats its search at
+       gmin = 1e-16 and prints ``gmin_move_mv``, which the row
+       ``retention_gmin_move`` holds to 10 mV on 20 samples at sf_m40 and
+       fs_85. It is met at fs_85 (0 mV) and missed at sf_m40 sample 11
+       (11.7 mV), where gmin 1e-15 still reads the hold SNM low
+       (``runs/retention_gmin/report.md``). The miss is listed in
+       ``signoff/pending`` (``pd12t:spec:retention_gmin_move*``).
    * - R10
      - low
      - Hold current summed over every source is 0 by KCL, or twice the
@@ -128,7 +142,10 @@ built yet" and has its row in ``signoff/pending``.
      - A falling RWLB couples a stored-1 QB down by 54 mV at tt_25 and
        108 mV at sf_m40 in every cell of the column.
      - The RBL bench prints ``rbl.read_disturb_mv`` for the datasheet.
-     - Not built yet (``pd12t:spec:rbl_droop*``).
+     - ``benches/rbl.sp`` prints ``read_disturb_mv`` on the extracted
+       16-cell column at every corner, through the stretch row
+       ``rbl_droop_corners``. In ``signoff sim`` runs of the bench
+       (2026-12-25) it was 32.8 mV at tt_25 and 48.0 mV at sf_m40.
 
 2. Cases of the second review
 =============================

@@ -18,14 +18,14 @@ class SpiceError(RuntimeError):
     pass
 
 
-def header(corner, vdd=0.9):
+def header(corner, vdd=0.9, cells=CELLS, gmin=1e-15):
     process, temp = CORNERS[corner]
     lines = [f".lib {LIBRARY} {process}",
              f".temp {temp}",
-             ".option gmin=1e-15",
+             f".option gmin={gmin:g}",
              f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in PARAMS.items()]
-    lines += [f".include {path}" for path in CELLS]
+    lines += [f".include {path}" for path in cells]
     return "\n".join(lines) + "\n"
 
 
@@ -47,11 +47,12 @@ def run(text, folder, name="run"):
     return output
 
 
-def run_bench(bench, corner, folder, vdd=0.9):
-    """Run benches/BENCH.sp at one corner, with the committed cells."""
+def run_bench(bench, corner, folder, vdd=0.9, cells=CELLS, gmin=1e-15):
+    """Run benches/BENCH.sp at one corner, with the committed cells unless
+    others are given."""
     title, _, body = (ROOT / "benches" / f"{bench}.sp").read_text().partition("\n")
     body = body.replace("$ROOT", str(ROOT))
-    return run(f"{title}\n{header(corner, vdd)}{body}", folder, Path(bench).name)
+    return run(f"{title}\n{header(corner, vdd, cells, gmin)}{body}", folder, Path(bench).name)
 
 
 def figures(output):

@@ -1,0 +1,115 @@
+PD12T retention rail of the bitcell from its hold butterfly
+
+* ======================================================================
+* retention.sp   lowest rail that keeps the hold SNM
+* ======================================================================
+
+* One butterfly as in snm.sp, at hold bias with every line at the rail
+* lowered to the retention level
+XL rbl 0 rwlb 0 0 0 x ql rail_f rail 0 pd12t
+XR rbl 0 rwlb 0 0 0 x rail_f qbr rail 0 pd12t
+
+.param rail   = {vdd}
+.param top    = {vdd}
+.param check  = 0.7
+.param bottom = 0.2
+
+.csparam bench_top    = {top}
+.csparam bench_check  = {check}
+.csparam bench_bottom = {bottom}
+.csparam bench_floor  = {snm_ret}
+
+* ----------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------
+
+VRAIL rail   0 {rail}
+VRBL  rbl    0 {rail}
+VRWLB rwlb   0 {rail}
+VX    x      0 {rail}
+VF    rail_f 0 0
+
+* ----------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------
+
+.control
+set num_threads=1
+set numdgt=15
+set bench_dir = "$ROOT/benches"
+set root = "$ROOT"
+
+* Vectors belong to the plot of one analysis, so every value that
+* outlives a rail is kept in a variable.
+let value = bench_floor
+set floor = "$&value"
+shell rm -f retention*.txt rail_? low_gmin_rail_?
+echo "snm_ret $floor" > retention_floor.txt
+
+* The second pass repeats the search at gmin = 1e-16, to show how much
+* the femtoampere currents of the cold corners move the rail. ngspice
+* ignores an option set in a sourced script, and reset restores the
+* netlist's options, so gmin is set here after every reset.
+foreach pass 0 1
+  if $pass eq 0
+    set log = retention.txt
+    set prefix = rail_
+  else
+    set log = retention_low_gmin.txt
+    set prefix = low_gmin_rail_
+  end
+
+  * The full rail, 0.7 V, then a bisection below 0.7 V if that holds
+  * and above it if not. A cell that fails at the full rail has no
+  * retention rail, so it is not bisected and the post script voids
+  * the run.
+  set index = 0
+  set top_holds = 1
+  repeat 10
+    if $index eq 0
+      let value = bench_top
+    else
+      if $index eq 1
+        let value = bench_check
+      else
+        let value = ($low + $high)/2
+      end
+    end
+    set rail = "$&value"
+
+    if $top_holds eq 1
+      alterparam rail = $rail
+      reset
+      if $pass eq 1
+        option gmin=1e-16
+      end
+      source $bench_dir/retention_rail.ngs
+
+      if $index eq 0
+        set top_holds = "$holds"
+      else
+        if $index eq 1
+          let value = bench_bottom
+          set low = "$&value"
+          set high = "$rail"
+          if $holds eq 0
+            set low = "$rail"
+            let value = bench_top
+            set high = "$&value"
+          end
+        else
+          if $holds eq 1
+            set high = "$rail"
+          else
+            set low = "$rail"
+          end
+        end
+      end
+      let value = $index + 1
+      set index = "$&value"
+    end
+  end
+end
+.endc
+
+.end

@@ -60,19 +60,72 @@ whose unit is 1 um, and it skips every `Text` object. Run on the seed cell by
 
 ## 4. Benches
 
-The benches in `benches/` are ngspice decks that `signoff run` simulates on
-the pair `pd12t_pair`, two bitcells of a mux pair that share X and its write
-foot (MD and MXU). The pair is not drawn yet, so its rows are judged on the
-schematic (items `ROW/schematic`) and their main items are listed in
-`signoff/pending`. A post script, `python3 -m atitune.post BENCH`, reads the
-files that a run leaves and prints the derived figures. A missing or garbled
-file, an unsettled state or a failed check makes it exit non-zero, which
-voids the run.
+The benches in `benches/` are ngspice decks that `signoff run` simulates at
+every corner and on the mismatch samples of the rows. The hold and read
+benches simulate the extracted bitcell `pd12t`. The write and leakage
+benches simulate the pair `pd12t_pair`, two bitcells of a mux pair that
+share X and its write foot (MD and MXU). The pair is not drawn yet, so its
+rows are judged on the schematic (items `ROW/schematic`) and their main
+items are listed in `signoff/pending`. A post script, `python3 -m
+atitune.post BENCH`, reads the files that a run leaves and prints the
+derived figures. A missing or garbled file, an unsettled state or a failed
+check makes it exit non-zero, which voids the run.
 
-| Bench | Figures | Rows |
-|---|---|---|
-| `wm.sp` | `write_margin`, `fails_at_vdd`, `t_resolve_ns`, `static_margin`, `ncurve_margin`, and from the post script `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
-| `leak.sp` | `i_hold_na` from the post script (`atitune/leak.py`) | `hold_leakage`, `hold_leakage_corners` (stretch) |
+The benches, their figures and the rows that judge them are listed below.
+
+| Bench | Cell | Figures | Rows |
+|---|---|---|---|
+| `snm.sp` | pd12t | `hold_snm`, `hold_snm_square`, `read_snm`, `read_snm_square`, the lobes `*_q1` and `*_q0`, `*_monostable` and `snm_method_gap`, all from the post script (`atitune/snm.py`) | `hold_snm`, `hold_snm_skew`, `hold_snm_corners`, `hold_snm_method_gap*` |
+| `retention.sp` | pd12t | `vdd_ret`, `ret_snm`, `ret_snm_square`, `vdd_ret_low_gmin`, `gmin_move_mv` from the post script | `retention`, `retention_skew`, `retention_corners`, `retention_gmin_move` |
+| `rbl.sp` | pd12t | `t_droop_ns`, `read1_droop_mv`, `read_disturb_mv` | `rbl_droop`, `read1_droop` (stretch), `rbl_droop_corners` and `read1_droop_corners` (stretch) |
+| `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns`, `static_margin`, `ncurve_margin`, and from the post script `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
+| `leak.sp` | pd12t_pair | `i_hold_na` from the post script (`atitune/leak.py`) | `hold_leakage`, `hold_leakage_corners` (stretch) |
+
+The SNM bench opens the latch with two instances at each bias. One has QB
+forced through its port and Q recorded, the other Q forced and QB
+recorded, and the forced level is swept in 5 mV steps from 50 mV below
+ground to 50 mV above the rail. The sweep reaches past the rails so that
+the crossings at the stored levels lie inside it. X is held at the rail.
+In hold the word lines and RWL are at 0 V and RBL and RWLB at the rail.
+In read RWL is at the rail and RWLB at 0 V. `atitune/snm.py` takes the
+side of the largest square in each lobe two ways. The rotated-axis method
+turns the axes by 45 degrees and takes the largest distance between the
+curves along the new vertical axis, divided by the square root of 2. The
+square search bisects on the side of a square and, for each side, tries
+every corner position on a 0.1 mV grid between the crossings that bound
+the lobe. Each figure is the smaller lobe of the rotated-axis method,
+and the `_square` figure the smaller lobe of the search. Curves that do
+not cross three times are a monostable cell, whose SNM is 0 V with
+`*_monostable = 1`.
+
+The retention bench holds the cell rail, the n-well, RBL, RWLB and X at a
+lowered rail with the word lines at 0 V, and takes the hold butterfly at
+that rail. It tries 0.9 V and 0.7 V, then bisects eight times between
+0.2 V and 0.7 V (between 0.7 V and 0.9 V if 0.7 V fails). After each
+rail the deck calls `python3 -m atitune.snm` through ngspice's `shell`
+and reads the rotated-axis SNM back, so the bisection and the post script
+use the same code. `vdd_ret` is the lowest rail tried whose SNM is at
+least snm_ret with every rail tried above it also passing, and the last
+bisection step is 2 mV. A cell that fails at 0.9 V has no retention rail,
+and its run is void. The search is then repeated with gmin at 1e-16, and
+`gmin_move_mv` is the move of the rail between the two (finding R9). The
+row `retention_gmin_move` holds it to 10 mV on the 20 samples at sf_m40 and
+fs_85. A run whose rail stops at the bottom of the bisection at both gmin
+values gives a move of 0 that bounds rather than measures it.
+
+The RBL bench places 16 extracted cells on one RBL. One row is selected,
+and the column's RWLB is low for every row. A kit pfet (1.0/0.15 um) in
+the bench precharges RBL and is released 0.5 ns before RWL rises. For the
+0 read the selected cell stores 0 and the other 15 store 1, and
+`t_droop_ns` runs from RWL at 50 % to RBL 100 mV below its level at that
+moment. For the 1 read the data are inverted, and `read1_droop_mv` is the
+fall of RBL over the same interval. A negative value means that RBL ends
+higher than it started, because the rising RWL couples it up through MR1
+by more than the 15 off rows pull it down. `read_disturb_mv` is the dip of
+a stored-1 QB when RWLB falls (finding R11). The two reads start with
+RWLB already low. Its falling edge pulls RBL down by about 0.2 V through
+the RBL to RWLB coupling of 16 rows, more than the bench's precharge device
+restores in 2 ns at ss_m40, so the edge has a run of its own.
 
 The write margin bench first writes at a WWL level of 0.9 V. A cell that is
 not resolved there prints `write_margin = 0` and `fails_at_vdd = 1`.
@@ -105,15 +158,18 @@ The figures of the seed sizing at each corner and sample are in
 
 A `[[spec]]` row with `samples` is judged by signoff at the typical corner
 only, or at the corners that it names. The project's rows in
-`signoff/pd12t.toml` therefore hold each write figure three ways: a plain
-run at each of the 11 corners (`_corners`), 20 mismatch samples at tt_25,
-and 20 samples each at ss_m40 and sf_m40 (`_skew`). The N-curve cross-check
-is `write_margin_ncurve_gap*`, at most 10 mV between the static and N-curve
+`signoff/pd12t.toml` therefore hold each figure of a sampled row at each of
+the 11 corners too (`_corners`), and the write figures also on 20 samples
+each at ss_m40 and sf_m40 (`_skew`). The N-curve cross-check is
+`write_margin_ncurve_gap*`, at most 10 mV between the static and N-curve
 flip levels of the worse polarity. `write_margin_static_headroom*` requires
-that the timed margin never exceeds the static one. These are rows rather
-than a `[[goal]]`, because a goal bounds one figure of the whole run and
-not each corner and sample. Only the main items of the cross-check rows are
-pending, so a schematic item that fails also fails CI.
+that the timed margin never exceeds the static one. The two SNM methods
+must agree within 5 mV in hold and in read, which `hold_snm_method_gap*`
+holds on `snm.snm_method_gap` at every corner, on the 20 samples at tt_25
+and on the 20 samples each at fs_85 and sf_m40. These are rows rather than
+a `[[goal]]`, because a goal bounds one figure of the whole run and not
+each corner and sample. Only the main items of the cross-check rows of the
+pair are pending, so a schematic item that fails also fails CI.
 
 ### 4.2 Hand checks
 
@@ -127,10 +183,23 @@ are described in `doc/hand_equations.rst`. `tests/test_leak.py` also
 compares the hold current at ff_85 with the sum of the off currents of
 single devices.
 
+`tests/test_rbl.py` compares `t_droop_ns` of the RBL bench on the
+extracted cell at ss_m40 with C_RBL x 0.1 V / I_read within 30 %
+(`atitune/rbl.py`). C_RBL sums the wire capacitance on RBL in the netlist
+from `signoff extract`, the drain capacitance of 16 MR1 devices with that
+netlist's junction areas and the precharge drain, both from an AC run.
+I_read is the operating-point current of the MR1-MR2 stack with RBL
+50 mV below the rail. `tests/test_retention.py` runs the retention bench
+at fs_85 and then the SNM bench at the rail found and 10 mV below it. The
+hold SNM must be at least snm_ret at the first and below it at the
+second. Both tests run in `make test`, after the build.
+`runs/retention_gmin/report.md` gives the hold SNM at fixed rails for
+gmin from 1e-14 to 1e-17 at sf_m40 and fs_85.
+
 ## 5. Faults
 
-Six faults in `tests/faults/` are planted by sign-off in a copy of the
-project. Each must make one check fail.
+Seven faults in `tests/faults/` are planted by sign-off in a copy of the
+project. Each must make one check or test fail.
 
 | Fault | Planted in | Caught by |
 |---|---|---|
@@ -140,3 +209,4 @@ project. Each must make one check fail.
 | poly_spacing_cut | MR2 and MR1 gates 5 nm inside the poly spacing | DRC |
 | rwl_rwlb_swap | RWL and RWLB exchanged on the `.subckt` line | LVS port order |
 | md_min_w_4l | MD at 0.42 um wide and 0.6 um long in the sizing | `spec:write_margin` at tt_25 |
+| snm_larger_lobe | `Margin.snm` of `atitune/snm.py` takes the larger lobe | `tests/test_snm.py` (the fault's command) |
