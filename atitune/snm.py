@@ -77,8 +77,8 @@ def interpolate(xs, ys, x):
 
 
 def sign_changes(values):
-    """Indices i where values changes sign between i and the next
-    nonzero value. Exact zeros carry no sign."""
+    """(i, j) for each pair of neighbouring nonzero values of opposite
+    sign. Exact zeros carry no sign and are stepped over."""
     changes, last, last_index = [], 0, None
     for index, value in enumerate(values):
         sign = (value > 0) - (value < 0)
@@ -102,8 +102,8 @@ def rotated(points, swap):
 
 def rotated_axis(butterfly):
     """Lobes from the largest diagonal between the curves in axes turned
-    by 45 degrees. The diagonal of a square with sides on the QB and Q
-    axes lies along v, so its side is the diagonal over sqrt(2)."""
+    by 45 degrees. The diagonal of a square with sides parallel to the
+    QB and Q axes lies along v, so its side is the diagonal over sqrt(2)."""
     check_curve(butterfly.left, f"{butterfly.name} left curve")
     check_curve(butterfly.right, f"{butterfly.name} right curve")
     left = rotated(butterfly.left, swap=False)

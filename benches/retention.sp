@@ -5,7 +5,9 @@ PD12T retention rail of the bitcell from its hold butterfly
 * ======================================================================
 
 * One butterfly as in snm.sp, at hold bias with every line at the rail
-* lowered to the retention level
+* lowered to the retention level. RS floats while the forced QB is low,
+* so at gmin 1e-16 and -40 C ngspice can need its transient fallback for
+* the operating point. RS drives no gate and leaves the curves alone.
 XL rbl 0 rwlb 0 0 0 x ql rail_f rail 0 pd12t
 XR rbl 0 rwlb 0 0 0 x rail_f qbr rail 0 pd12t
 

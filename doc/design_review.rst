@@ -78,10 +78,12 @@ built yet" and has its row in ``signoff/pending``.
      - Partly built: ``make test`` prints the time of each stage. The
        hold and read benches run in their short forms: ``benches/snm.sp``
        sweeps in 5 mV steps, ``benches/retention.sp`` tries 10 rails per
-       gmin value, and ``benches/rbl.sp`` makes three transient runs. CI
-       stage times and the number of spec runs are in the closing note
-       of each issue. The short wm form exists, and the halfsel and
-       pattern forms and the search test are not built yet.
+       gmin value, and ``benches/rbl.sp`` makes three transient runs. In
+       CI on a clean clone of c8aefd1 (2 cores) the stages took 24 s
+       (setup), 2 s (build), 209 s (unit) and 1123 s (signoff, of which
+       spec 864 s over 235 bench runs and faults 259 s). The short wm
+       form exists, and the halfsel and pattern forms and the search
+       test are not built yet.
    * - R6
      - high
      - Retention lost 4 of 20 seeds at fs_85 while the tt_25 samples
@@ -91,9 +93,8 @@ built yet" and has its row in ``signoff/pending``.
      - Partly built: ``hold_snm_skew`` and ``retention_skew`` are judged
        by ``benches/snm.sp`` and ``benches/retention.sp`` on the extracted
        pd12t, 20 samples each at fs_85 and sf_m40, and both are met. In
-       ``signoff run signoff/pd12t.toml --only spec`` (2026-12-25) the
-       lowest hold SNM was 0.314 V and the highest retention rail
-       0.411 V, both at fs_85 sample 8. The half-select skew row
+       the CI run of c8aefd1 the lowest hold SNM was 0.314 V and the
+       highest retention rail 0.411 V, both at fs_85 sample 8. The half-select skew row
        (``pd12t:spec:half_select_*``) and the guard band
        (``atitune:search``) are not built yet.
    * - R7
@@ -144,8 +145,8 @@ built yet" and has its row in ``signoff/pending``.
      - The RBL bench prints ``rbl.read_disturb_mv`` for the datasheet.
      - ``benches/rbl.sp`` prints ``read_disturb_mv`` on the extracted
        16-cell column at every corner, through the stretch row
-       ``rbl_droop_corners``. In ``signoff sim`` runs of the bench
-       (2026-12-25) it was 32.8 mV at tt_25 and 48.0 mV at sf_m40.
+       ``rbl_droop_corners``. In the CI run of c8aefd1 it was 32.8 mV at
+       tt_25 and at most 48.0 mV, at sf_m40.
 
 2. Cases of the second review
 =============================
@@ -204,3 +205,47 @@ pending rows.
        before it). The half-select and pattern benches and the datasheet
        are not built yet (``pd12t:spec:half_select_*``,
        ``pd12t:spec:pattern*``, ``atitune:datasheet``).
+
+3. Hand checks of the bitcell benches
+=====================================
+
+Each new kind of figure of the SNM, retention and RBL benches is compared
+once with a hand calculation or a second simulation. Both checks below are
+unit tests on the extracted pd12t and run in ``make test``. The figures
+are from ``pytest -s`` on the tree of this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 25 25
+
+   * - Figure
+     - Check
+     - Test
+     - Result
+   * - ``rbl.t_droop_ns``
+     - At ss_m40, C_RBL x 0.1 V / I_read within 30 % of the bench.
+       C_RBL sums the RBL wire capacitance of the extracted netlist and
+       the drain capacitance of 16 MR1 devices and the precharge device.
+       I_read is the operating-point current of the MR1-MR2 stack with
+       RBL 50 mV below the rail (``atitune/rbl.py``).
+     - ``tests/test_rbl.py::test_droop_against_hand_at_ss_m40``
+     - C_RBL 20.44 fF (16 x (0.917 fF wire + 0.341 fF MR1) + 0.317 fF),
+       I_read 1.047 uA, hand 1.952 ns against 1.700 ns (+15 %). The
+       bench is faster, because the rising RWL lifts the selected QB by
+       36 mV above the rail before RBL has drooped 100 mV, and an
+       operating point of the stack with that QB draws 41 % more
+       current (standalone ngspice runs at ss_m40).
+   * - ``retention.vdd_ret``
+     - At fs_85, the SNM bench run directly at the rail found must give
+       at least snm_ret, and 10 mV below it less.
+     - ``tests/test_retention.py::test_rail_against_direct_snm_runs_at_fs_85``
+     - vdd_ret 0.3699 V, hold SNM 20.46 mV there and 15.15 mV at
+       0.3599 V, against snm_ret = 20 mV.
+   * - ``snm.hold_snm`` and ``snm.read_snm``
+     - The rotated-axis method against the square search, within 5 mV,
+       and both against a piecewise-linear butterfly worked out by
+       hand, within 1 mV.
+     - Rows ``hold_snm_method_gap*`` in every sign-off run, and
+       ``tests/test_snm.py``
+     - In the CI run of c8aefd1 the methods differed by at most
+       0.115 mV, at tt_25 sample 8.

@@ -11,6 +11,9 @@ from atitune.corners import CORNERS, LIBRARY, PARAMS, SPINIT
 
 CELLS = [ROOT / "cells/pd12t.spice", ROOT / "cells/pd12t_pair.spice"]
 
+GDS       = ROOT / "build/gds/pd12t.gds"
+EXTRACTED = ROOT / "build/extracted/pd12t.spice"
+
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -27,6 +30,17 @@ def header(corner, vdd=0.9, cells=CELLS, gmin=1e-15):
     lines += [f".param {name}={value}" for name, value in PARAMS.items()]
     lines += [f".include {path}" for path in cells]
     return "\n".join(lines) + "\n"
+
+
+def extracted_cell():
+    """pd12t extracted by signoff from the layout that make build drew."""
+    if not GDS.exists():
+        raise SpiceError(f"{GDS} is missing, run make build")
+    result = subprocess.run(["signoff", "extract", "signoff/pd12t.toml", "pd12t"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not EXTRACTED.exists():
+        raise SpiceError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    return EXTRACTED
 
 
 def run(text, folder, name="run"):

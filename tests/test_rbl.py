@@ -2,7 +2,6 @@
 # test_rbl.py   read bit line bench and its hand check
 # ======================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,8 +14,6 @@ sys.path.insert(0, str(Path(__file__).parent))
 import spice  # noqa: E402
 
 AGREEMENT = 0.30
-GDS       = ROOT / "build/gds/pd12t.gds"
-EXTRACTED = ROOT / "build/extracted/pd12t.spice"
 
 NETLIST = """* pd12t, two pieces of RBL
 .subckt pd12t RBL RWL RWLB WLA WLB WWL X Q QB VDD VSS
@@ -91,16 +88,6 @@ def test_read_stack_without_mr1_fails():
 # Bench
 # ----------------------------------------------------------------------
 
-def extract():
-    """Extracted pd12t from the current layout."""
-    assert GDS.exists(), f"{GDS} is missing, run make build"
-    result = subprocess.run(["signoff", "extract", "signoff/pd12t.toml", "pd12t"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, f"signoff extract failed:\n{result.stdout}{result.stderr}"
-    assert EXTRACTED.exists(), f"signoff extract did not write {EXTRACTED}"
-    return EXTRACTED
-
-
 def run_rbl(corner, folder, netlist=None, change=None):
     """Run benches/rbl.sp standalone, on the committed cells or on a netlist."""
     title, _, body = (ROOT / "benches/rbl.sp").read_text().partition("\n")
@@ -113,7 +100,7 @@ def run_rbl(corner, folder, netlist=None, change=None):
 
 
 def test_droop_against_hand_at_ss_m40(tmp_path):
-    netlist = extract()
+    netlist = spice.extracted_cell()
     simulated = spice.figures(run_rbl("ss_m40", tmp_path / "bench", netlist))["t_droop_ns"]
     hand = hand_droop(netlist, "ss_m40", tmp_path / "hand")
     t_hand = 1e9 * hand["t_hand"]

@@ -188,7 +188,8 @@ def test_post_voids_a_run_without_its_floor(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_rail_against_direct_snm_runs_at_fs_85(tmp_path):
-    spice.run_bench("retention", "fs_85", tmp_path / "retention")
+    cells = [spice.extracted_cell()]
+    spice.run_bench("retention", "fs_85", tmp_path / "retention", cells=cells)
     figures = retention_figures(tmp_path / "retention")
     rail = figures["vdd_ret"]
     assert 0.2 < rail < 0.7
@@ -196,8 +197,10 @@ def test_rail_against_direct_snm_runs_at_fs_85(tmp_path):
     snm = {}
     for name, level in (("at", rail), ("below", rail - 0.010)):
         folder = tmp_path / name
-        spice.run_bench("snm", "fs_85", folder, vdd=round(level, 6))
+        spice.run_bench("snm", "fs_85", folder, vdd=round(level, 6), cells=cells)
         snm[name] = post.snm_figures(folder)["hold_snm"]
+    print(f"vdd_ret {rail:.4f} V, hold SNM {1000 * snm['at']:.2f} mV there and "
+          f"{1000 * snm['below']:.2f} mV 10 mV below")
     assert snm["at"] >= FLOOR
     assert snm["below"] < FLOOR
     assert snm["at"] == pytest.approx(figures["ret_snm"], abs=1e-4)

@@ -47,9 +47,12 @@ set half  = "$&half"
 set t_end = "$&t_end"
 
 * trip of the right inverter
+* A failed meas leaves its vector as it was, so each one is preset to
+* an impossible value and checked.
 dc vqt 0 $vdd 1m
+let v_trip = -1
 meas dc v_trip when v(qbt)=v(qt)
-if length(v_trip) eq 0
+if v_trip lt 0
   echo "error: the right inverter has no trip point between 0 V and $vdd V"
   quit 1
 end
@@ -57,8 +60,9 @@ set v_trip = "$&v_trip"
 
 * Q0 must cross the trip before WWL falls, or the pull-down has failed
 tran 1p $t_end 0 1p
+let t_pull = -1
 meas tran t_pull trig v(wwl) val=$half rise=1 targ v(q0) val=$v_trip fall=1
-if length(t_pull) eq 0
+if t_pull lt 0
   echo "error: Q0 stays above the trip ($v_trip V) while WWL is high"
   quit 1
 end

@@ -65,10 +65,13 @@ alter rpre = 1e15
 tran 1p $t_end 0 1p
 
 * meas prints its own result lines, which would read as figures, so
-* they are sent to /dev/null
+* they are sent to /dev/null. A failed meas leaves its vector as it
+* was, so each one is preset to -1 and checked.
+let t_rise = -1
+let t_low = -1
 meas tran t_rise when v(rwl)=$half rise=1 > /dev/null
 meas tran t_low when v(rbl)=$droop fall=1 > /dev/null
-if length(t_low) eq 0
+if t_rise lt 0 or t_low lt 0
   echo "error: RBL stays above $droop V while RWL is high"
   quit 1
 end

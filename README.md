@@ -127,6 +127,11 @@ RWLB already low. Its falling edge pulls RBL down by about 0.2 V through
 the RBL to RWLB coupling of 16 rows, more than the bench's precharge device
 restores in 2 ns at ss_m40, so the edge has a run of its own.
 
+The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
+1.70 ns in the CI run of c8aefd1. The slowest read of that run was at
+fs_m40, the slow-NMOS corner, with 4.32 ns, which `rbl_droop_corners`
+reports.
+
 The write margin bench first writes at a WWL level of 0.9 V. A cell that is
 not resolved there prints `write_margin = 0` and `fails_at_vdd = 1`.
 Otherwise the level is bisected in seven steps between 0 V and 0.9 V. A
