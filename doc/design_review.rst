@@ -94,7 +94,10 @@ built yet" and has its row in ``signoff/pending``.
        by ``benches/snm.sp`` and ``benches/retention.sp`` on the extracted
        pd12t, 20 samples each at fs_85 and sf_m40, and both are met. In
        the CI run of c8aefd1 the lowest hold SNM was 0.314 V and the
-       highest retention rail 0.411 V, both at fs_85 sample 8. The half-select skew row
+       highest retention rail 0.411 V, both at fs_85 sample 8. The
+       project's row ``rbl_droop_samples`` samples the read droop at
+       ss_m40 as well, where 4 of 20 samples take longer than 5 ns (up to
+       11.34 ns), and it is listed in ``signoff/pending``. The half-select skew row
        (``pd12t:spec:half_select_*``) and the guard band
        (``atitune:search``) are not built yet.
    * - R7

@@ -77,7 +77,7 @@ The benches, their figures and the rows that judge them are listed below.
 |---|---|---|---|
 | `snm.sp` | pd12t | `hold_snm`, `hold_snm_square`, `read_snm`, `read_snm_square`, the lobes `*_q1` and `*_q0`, `*_monostable` and `snm_method_gap`, all from the post script (`atitune/snm.py`) | `hold_snm`, `hold_snm_skew`, `hold_snm_corners`, `hold_snm_method_gap*` |
 | `retention.sp` | pd12t | `vdd_ret`, `ret_snm`, `ret_snm_square`, `vdd_ret_low_gmin`, `gmin_move_mv` from the post script | `retention`, `retention_skew`, `retention_corners`, `retention_gmin_move` |
-| `rbl.sp` | pd12t | `t_droop_ns`, `read1_droop_mv`, `read_disturb_mv` | `rbl_droop`, `read1_droop` (stretch), `rbl_droop_corners` and `read1_droop_corners` (stretch) |
+| `rbl.sp` | pd12t | `t_droop_ns`, `read1_droop_mv`, `read_disturb_mv` | `rbl_droop`, `rbl_droop_samples`, `read1_droop` (stretch), `rbl_droop_corners` and `read1_droop_corners` (stretch) |
 | `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns`, `static_margin`, `ncurve_margin`, and from the post script `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
 | `leak.sp` | pd12t_pair | `i_hold_na` from the post script (`atitune/leak.py`) | `hold_leakage`, `hold_leakage_corners` (stretch) |
 
@@ -130,7 +130,11 @@ restores in 2 ns at ss_m40, so the edge has a run of its own.
 The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
 1.70 ns in the CI run of c8aefd1. The slowest read of that run was at
 fs_m40, the slow-NMOS corner, with 4.32 ns, which `rbl_droop_corners`
-reports.
+reports. The project's row `rbl_droop_samples` holds the droop on 20
+mismatch samples at ss_m40 too. The read stack runs near threshold there,
+so its current follows the threshold mismatch almost exponentially.
+`signoff sim signoff/pd12t.toml rbl --corner ss_m40 --samples 20` on the
+seed sizing gave 0.52 to 11.34 ns, with four samples above 5 ns.
 
 The write margin bench first writes at a WWL level of 0.9 V. A cell that is
 not resolved there prints `write_margin = 0` and `fails_at_vdd = 1`.
