@@ -79,9 +79,9 @@ built yet" and has its row in ``signoff/pending``.
        hold and read benches run in their short forms: ``benches/snm.sp``
        sweeps in 5 mV steps, ``benches/retention.sp`` tries 10 rails per
        gmin value, and ``benches/rbl.sp`` makes three transient runs. In
-       CI on a clean clone of c8aefd1 (2 cores) the stages took 24 s
-       (setup), 2 s (build), 209 s (unit) and 1123 s (signoff, of which
-       spec 864 s over 235 bench runs and faults 259 s). The short wm
+       CI on a clean clone of e21881e (2 cores) the stages took 22 s
+       (setup), 1 s (build), 191 s (unit) and 1304 s (signoff, of which
+       spec 1045 s over 255 bench runs and faults 258 s). The short wm
        form exists, and the halfsel and pattern forms and the search
        test are not built yet.
    * - R6
@@ -93,7 +93,7 @@ built yet" and has its row in ``signoff/pending``.
      - Partly built: ``hold_snm_skew`` and ``retention_skew`` are judged
        by ``benches/snm.sp`` and ``benches/retention.sp`` on the extracted
        pd12t, 20 samples each at fs_85 and sf_m40, and both are met. In
-       the CI run of c8aefd1 the lowest hold SNM was 0.314 V and the
+       the CI run of e21881e the lowest hold SNM was 0.314 V and the
        highest retention rail 0.411 V, both at fs_85 sample 8. The
        project's row ``rbl_droop_samples`` samples the read droop at
        ss_m40 as well, where 4 of 20 samples take longer than 5 ns (up to
@@ -148,7 +148,7 @@ built yet" and has its row in ``signoff/pending``.
      - The RBL bench prints ``rbl.read_disturb_mv`` for the datasheet.
      - ``benches/rbl.sp`` prints ``read_disturb_mv`` on the extracted
        16-cell column at every corner, through the stretch row
-       ``rbl_droop_corners``. In the CI run of c8aefd1 it was 32.8 mV at
+       ``rbl_droop_corners``. In the CI run of e21881e it was 32.8 mV at
        tt_25 and at most 48.0 mV, at sf_m40.
 
 2. Cases of the second review
@@ -215,7 +215,7 @@ pending rows.
 Each new kind of figure of the SNM, retention and RBL benches is compared
 once with a hand calculation or a second simulation. Both checks below are
 unit tests on the extracted pd12t and run in ``make test``. The figures
-are from ``pytest -s`` on the tree of this table.
+are printed by ``pytest -s`` on the sources of commit 141a05c.
 
 .. list-table::
    :header-rows: 1
@@ -250,5 +250,5 @@ are from ``pytest -s`` on the tree of this table.
        hand, within 1 mV.
      - Rows ``hold_snm_method_gap*`` in every sign-off run, and
        ``tests/test_snm.py``
-     - In the CI run of c8aefd1 the methods differed by at most
+     - In the CI run of e21881e the methods differed by at most
        0.115 mV, at tt_25 sample 8.

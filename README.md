@@ -128,13 +128,13 @@ the RBL to RWLB coupling of 16 rows, more than the bench's precharge device
 restores in 2 ns at ss_m40, so the edge has a run of its own.
 
 The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
-1.70 ns in the CI run of c8aefd1. The slowest read of that run was at
+1.70 ns in the CI run of e21881e. The slowest read of that run was at
 fs_m40, the slow-NMOS corner, with 4.32 ns, which `rbl_droop_corners`
 reports. The project's row `rbl_droop_samples` holds the droop on 20
 mismatch samples at ss_m40 too. The read stack runs near threshold there,
 so its current follows the threshold mismatch almost exponentially.
-`signoff sim signoff/pd12t.toml rbl --corner ss_m40 --samples 20` on the
-seed sizing gave 0.52 to 11.34 ns, with four samples above 5 ns.
+In the same run the 20 samples at ss_m40 took 0.52 to 11.34 ns, four of
+them above 5 ns.
 
 The write margin bench first writes at a WWL level of 0.9 V. A cell that is
 not resolved there prints `write_margin = 0` and `fails_at_vdd = 1`.
