@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from atitune.post import PostError, read_columns
+from atitune.readers import PostError, read_columns
 
 PATTERNS = ("00", "01", "10", "11")
 

@@ -9,7 +9,7 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from atitune.post import PostError, read_columns
+from atitune.readers import PostError, read_columns
 
 # Step of the square search grid
 SQUARE_STEP = 0.1e-3
@@ -260,6 +260,27 @@ def read_butterfly(path):
         raise SnmError(f"{path.name}: the two forced columns differ")
     return Butterfly([(row[0], row[1]) for row in rows],
                      [(row[2], row[3]) for row in rows], path.name)
+
+
+# ----------------------------------------------------------------------
+# Figures of the bench
+# ----------------------------------------------------------------------
+
+# Agreement of the two SNM methods is judged by signoff from the gap
+def snm_figures(folder):
+    figures, gaps = {}, []
+    for bias in ("hold", "read"):
+        butterfly = read_butterfly(Path(folder) / f"{bias}.txt")
+        diagonal = rotated_axis(butterfly)
+        square = square_search(butterfly)
+        figures[f"{bias}_snm"] = diagonal.snm
+        figures[f"{bias}_snm_square"] = square.snm
+        figures[f"{bias}_snm_q1"] = diagonal.q1
+        figures[f"{bias}_snm_q0"] = diagonal.q0
+        figures[f"{bias}_monostable"] = int(not diagonal.bistable)
+        gaps.append(abs(diagonal.snm - square.snm))
+    figures["snm_method_gap"] = round(max(gaps), 6)
+    return figures
 
 
 def rail_script(curves, out):

@@ -10,7 +10,7 @@ import pytest
 
 from atitune import post
 from atitune.leak import leak_figures
-from atitune.post import PostError
+from atitune.readers import PostError
 
 sys.path.insert(0, str(Path(__file__).parent))
 import spice  # noqa: E402

@@ -5,8 +5,8 @@
 import pytest
 
 from atitune import post
-from atitune.post import (PostError, keeps_stored_one, ncurve_flip, read_columns,
-                          read_keys, static_flip, worst_flip, wm_figures)
+from atitune.readers import PostError, read_columns, read_keys
+from atitune.wm import keeps_stored_one, ncurve_flip, static_flip, worst_flip, wm_figures
 
 VDD = 0.9
 

@@ -9,8 +9,9 @@ import pytest
 
 from atitune import post
 from atitune.corners import PARAMS
-from atitune.post import PostError, retention_figures, retention_rail
-from atitune.snm import interpolate, rotated_axis, read_butterfly
+from atitune.readers import PostError
+from atitune.retention import retention_figures, retention_rail
+from atitune.snm import interpolate, read_butterfly, rotated_axis, snm_figures
 
 sys.path.insert(0, str(Path(__file__).parent))
 import spice  # noqa: E402
@@ -198,7 +199,7 @@ def test_rail_against_direct_snm_runs_at_fs_85(tmp_path):
     for name, level in (("at", rail), ("below", rail - 0.010)):
         folder = tmp_path / name
         spice.run_bench("snm", "fs_85", folder, vdd=round(level, 6), cells=cells)
-        snm[name] = post.snm_figures(folder)["hold_snm"]
+        snm[name] = snm_figures(folder)["hold_snm"]
     print(f"vdd_ret {rail:.4f} V, hold SNM {1000 * snm['at']:.2f} mV there and "
           f"{1000 * snm['below']:.2f} mV 10 mV below")
     assert snm["at"] >= FLOOR

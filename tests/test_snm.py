@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from atitune import post
-from atitune.post import PostError
-from atitune.snm import (Butterfly, interpolate, main, read_butterfly, rotated_axis,
+from atitune.readers import PostError
+from atitune.snm import (Butterfly, interpolate, main, read_butterfly, rotated_axis, snm_figures,
                          square_search)
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -190,7 +190,7 @@ def test_forced_columns_must_agree(tmp_path):
 def test_post_prints_both_methods(tmp_path):
     write_curves(tmp_path / "hold.txt", LEFT, RIGHT)
     write_curves(tmp_path / "read.txt", RIGHT, LEFT)
-    figures = post.snm_figures(tmp_path)
+    figures = snm_figures(tmp_path)
     for bias in ("hold", "read"):
         assert figures[f"{bias}_snm"] == pytest.approx(HAND_Q1, abs=1e-3)
         assert figures[f"{bias}_snm_square"] == pytest.approx(HAND_Q1, abs=SQUARE_TOLERANCE)
@@ -212,7 +212,7 @@ def test_method_gap_is_the_worse_bias(tmp_path, monkeypatch, worse):
         return margin
 
     monkeypatch.setattr("atitune.snm.square_search", shifted)
-    assert post.snm_figures(tmp_path)["snm_method_gap"] == pytest.approx(0.003)
+    assert snm_figures(tmp_path)["snm_method_gap"] == pytest.approx(0.003)
 
 
 def test_post_voids_a_run_without_its_read_curves(tmp_path, monkeypatch, capsys):
@@ -234,7 +234,7 @@ def test_rail_script_fails_without_writing(tmp_path):
 
 def test_bench_butterflies_at_tt_25(tmp_path):
     spice.run_bench("snm", "tt_25", tmp_path)
-    figures = post.snm_figures(tmp_path)
+    figures = snm_figures(tmp_path)
     assert figures["hold_monostable"] == 0
     assert 0.1 < figures["hold_snm"] < 0.45
     assert figures["snm_method_gap"] < 0.005

@@ -4,7 +4,7 @@
 
 import pytest
 
-from atitune.post import wm_figures
+from atitune.wm import wm_figures
 from tests.spice import ROOT, SpiceError, figures, header, run, run_bench
 
 CASES = ("00", "01", "10", "11")

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from atitune.post import retention_figures, snm_figures  # noqa: E402
+from atitune.retention import retention_figures
+from atitune.snm import snm_figures  # noqa: E402
 import spice  # noqa: E402
 
 CORNERS = ("sf_m40", "fs_85")
