@@ -42,8 +42,9 @@ cells: build/cells/pd12t.spice build/cells/pd12t_pair.spice
 # Checks
 # ----------------------------------------------------------------------
 
+# One pytest worker per core, each test with its own run folder
 unit:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n auto
 
 signoff: build
 	signoff run signoff/pd12t.toml

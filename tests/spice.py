@@ -2,6 +2,7 @@
 # spice.py   standalone ngspice runs of the benches for tests
 # ======================================================================
 
+import fcntl
 import re
 import subprocess
 from pathlib import Path
@@ -13,6 +14,7 @@ CELLS = [ROOT / "cells/pd12t.spice", ROOT / "cells/pd12t_pair.spice"]
 
 GDS       = ROOT / "build/gds/pd12t.gds"
 EXTRACTED = ROOT / "build/extracted/pd12t.spice"
+STAMP     = ROOT / "build/extracted/pd12t.stamp"
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
@@ -33,13 +35,27 @@ def header(corner, vdd=0.9, cells=CELLS, gmin=1e-15):
 
 
 def extracted_cell():
-    """pd12t extracted by signoff from the layout that make build drew."""
+    """pd12t extracted by signoff from the layout that make build drew.
+
+    Tests run in parallel and read the netlist while others start, so it
+    is extracted under a lock and only when the GDS differs from the one
+    of the last extraction."""
     if not GDS.exists():
         raise SpiceError(f"{GDS} is missing, run make build")
-    result = subprocess.run(["signoff", "extract", "signoff/pd12t.toml", "pd12t"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not EXTRACTED.exists():
-        raise SpiceError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    EXTRACTED.parent.mkdir(parents=True, exist_ok=True)
+    with open(EXTRACTED.parent / "pd12t.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        drawn = GDS.stat()
+        stamp = f"{drawn.st_mtime_ns} {drawn.st_size}\n"
+        if EXTRACTED.exists() and STAMP.exists() and STAMP.read_text() == stamp:
+            return EXTRACTED
+
+        STAMP.unlink(missing_ok=True)
+        result = subprocess.run(["signoff", "extract", "signoff/pd12t.toml", "pd12t"], cwd=ROOT,
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not EXTRACTED.exists():
+            raise SpiceError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+        STAMP.write_text(stamp)
     return EXTRACTED
 
 
