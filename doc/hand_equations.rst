@@ -207,11 +207,15 @@ wm bench figures of sign-off at all 11 corners in
 
 ``atitune seed`` writes ``sizing/bounds.toml`` and the seed in
 ``sizing/pd12t.toml``. The bounds keep the bitcell within 60 um2 on the
-layout generator's placement and within the fitted sizes. The pull-up
-length is bounded below by the hold current, because at L = 0.15 um even
-the least leaking width draws 1.36 nA at ff_85 (0.18 nA at 0.18 um). It is
-bounded above by the write, because at 0.5 um no width writes at tt_25
-with WWL at 0.75 V behind the widest cut-off switch.
+layout generator's placement and within the fitted sizes. The 60 um2 cap
+is the project's own choice for the bounds, not a row of the
+specification, whose only area row is the 20 um2 stretch row. The
+pull-up length is bounded below by the hold current, because at
+L = 0.15 um even the least leaking width draws 1.36 nA at ff_85 (0.18 nA
+at 0.18 um), as printed by the bounds step of ``atitune seed`` on the
+seed sizing (2026-12-25). It is bounded above by the
+write, because at 0.5 um no width writes at tt_25 with WWL at 0.75 V
+behind the widest cut-off switch.
 
 The seed takes the read stack that meets the droop row at ss_m40 on 16
 cells and their wire (0.1 fF/um), then the pull-up and cut-off widths that
@@ -222,11 +226,49 @@ every corner. A write counts for the seed when it resolves with WWL at
 0.72 V, which keeps 30 mV of the margin for the model. The pull-down is kept from the sizing it starts from,
 because no model here covers hold SNM or retention.
 
-The models predict that no size within the bounds writes at ss_m40 and
-sf_m40 with WWL at 0.75 V. At sf_m40, QB rises by about 70 mV while WWL is
-high for every pull-up and cut-off width from 1 um to 7 um, because the
-pull-up's current grows no faster than the capacitance it carries, and the
-next write of the column then pulls Q back up through MAL. The seed
+The sizes that the seed tried form a small sub-space of the design, and
+the statements below hold only inside it. The models are evaluated on
+the fitted grid alone, so every length is one of 0.15, 0.18, 0.25 and
+0.5 um. The sub-space is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Tried by ``atitune seed``
+   * - Pull-up length
+     - 0.15 um for the hold current only. 0.18, 0.25 and 0.5 um for the
+       write at tt_25 and sf_m40 behind a 3.0 um cut-off switch, with
+       every pull-up width. 0.18 um in the seed step
+   * - Pull-up and cut-off widths
+     - Every fitted width from 0.84 um up to the area bound (5.0 um for
+       the pull-up, 3.0 um for the cut-off switch), cut-off length
+       0.15 um
+   * - Pull-down
+     - Held at 1.0/0.18 um
+   * - Access and MD
+     - Access 0.42 to 2.0 um and MD 1.0 to 5.0 um, each at 0.15 um, with
+       the pull-up and cut-off sizes already chosen
+   * - MXU
+     - The narrowest fitted width that recharges X
+
+Inside this sub-space the models predict that no size writes at ss_m40
+and sf_m40 with WWL at 0.75 V. The run in ``runs/write_subspace`` widens
+the pull-up and cut-off widths to 7 um at pull-up lengths of 0.18 and
+0.25 um, with the other groups of the seed, and none of those 128 sizes
+writes at either corner. At sf_m40 and L = 0.18 um QB has risen only by
+23 to 104 mV when WWL falls, because the pull-up's current grows no
+faster than the capacitance it carries, and the next write of the column
+then pulls Q back up through MAL. The statement does not reach beyond
+the sub-space. A probe outside it, reported with the review of the write
+benches in issue 13 ("Measurement repairs from the review of the bitcell
+and write benches", section 6), took a pull-up length between 0.15 and
+0.18 um, cut-off switches wider than 3 um and a smaller pull-down. It
+wrote the pair at sf_m40 on the project's own wm bench with two
+same-column rewrites, with 0.225 V of margin without mismatch and with 7
+of 20 mismatch samples failing. The bounds are left to the search.
+
+The seed
 (pull-up 0.84/0.18 um, cut-off 0.84/0.15 um, access 0.42/0.15 um, MD
 3.0/0.15 um, MXU 7.0/0.15 um, read stack 0.42/0.15 um, pull-down kept at
 1.0/0.18 um) is predicted to write at 8 of the 11 corners and to meet the
