@@ -76,9 +76,9 @@ The benches, their figures and the rows that judge them are listed below.
 | Bench | Cell | Figures | Rows |
 |---|---|---|---|
 | `snm.sp` | pd12t | `hold_snm`, `hold_snm_square`, `read_snm`, `read_snm_square`, the lobes `*_q1` and `*_q0`, `*_monostable` and `snm_method_gap`, all from the post script (`atitune/snm.py`) | `hold_snm`, `hold_snm_skew`, `hold_snm_corners`, `hold_snm_method_gap*` |
-| `retention.sp` | pd12t | `vdd_ret`, `ret_snm`, `ret_snm_square`, `vdd_ret_low_gmin`, `gmin_move_mv` from the post script | `retention`, `retention_skew`, `retention_corners`, `retention_gmin_move` |
+| `retention.sp` | pd12t | `vdd_ret`, `ret_snm`, `ret_snm_square`, `vdd_ret_low_gmin`, `gmin_move_mv` from the post script (`atitune/retention.py`) | `retention`, `retention_skew`, `retention_corners`, `retention_gmin_move` |
 | `rbl.sp` | pd12t | `t_droop_ns`, `read1_droop_mv`, `read_disturb_mv` | `rbl_droop`, `rbl_droop_samples`, `read1_droop` (stretch), `rbl_droop_corners` and `read1_droop_corners` (stretch) |
-| `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns`, `static_margin`, `ncurve_margin`, and from the post script `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
+| `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns` and the same of each write case, and from the post script (`atitune/wm.py`) `static_margin`, `ncurve_margin`, the flip levels of each polarity, `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
 | `leak.sp` | pd12t_pair | `i_hold_na` from the post script (`atitune/leak.py`) | `hold_leakage`, `hold_leakage_corners` (stretch) |
 
 The SNM bench opens the latch with two instances at each bias. One has QB
@@ -94,9 +94,9 @@ curves along the new vertical axis, divided by the square root of 2. The
 square search bisects on the side of a square and, for each side, tries
 every corner position on a 0.1 mV grid between the crossings that bound
 the lobe. Each figure is the smaller lobe of the rotated-axis method,
-and the `_square` figure the smaller lobe of the search. Curves that do
-not cross three times are a monostable cell, whose SNM is 0 V with
-`*_monostable = 1`.
+and the `_square` figure the smaller lobe of the search. Curves that cross once are a
+monostable cell, whose SNM is 0 V with `*_monostable = 1`. Curves that
+cross no times, twice, or four times or more void the run.
 
 The retention bench holds the cell rail, the n-well, RBL, RWLB and X at a
 lowered rail with the word lines at 0 V, and takes the hold butterfly at
@@ -123,9 +123,11 @@ fall of RBL over the same interval. A negative value means that RBL ends
 higher than it started, because the rising RWL couples it up through MR1
 by more than the 15 off rows pull it down. `read_disturb_mv` is the dip of
 a stored-1 QB when RWLB falls (finding R11). The two reads start with
-RWLB already low. Its falling edge pulls RBL down by about 0.2 V through
-the RBL to RWLB coupling of 16 rows, more than the bench's precharge device
-restores in 2 ns at ss_m40, so the edge has a run of its own.
+RWLB already low, and the edge has a run of its own. Its falling edge
+pulls RBL down through the RBL to RWLB coupling of 16 rows, further than
+the bench's precharge device restores in 2 ns at ss_m40. In
+`runs/rwlb_edge/report.md` the edge takes RBL from 0.900 V to 0.657 V,
+and it is back at only 0.696 V when the precharge is released.
 
 The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
 1.70 ns in the CI run of e21881e. The slowest read of that run was at
@@ -166,10 +168,13 @@ The figures of the seed sizing at each corner and sample are in
 ### 4.1 Cross-checks and corners
 
 A `[[spec]]` row with `samples` is judged by signoff at the typical corner
-only, or at the corners that it names. The project's rows in
-`signoff/pd12t.toml` therefore hold each figure of a sampled row at each of
-the 11 corners too (`_corners`), and the write figures also on 20 samples
-each at ss_m40 and sf_m40 (`_skew`). The N-curve cross-check is
+only, or at the corners that it names. The locked limits therefore hold
+hold SNM, write margin, retention and the half-select figures at each of
+the 11 corners without mismatch (`_corners`), the write margin on 20
+samples each at ss_m40 and sf_m40 (`write_margin_skew`) and the read droop
+on 20 samples at ss_m40 (`rbl_droop_samples`). The project's rows in
+`signoff/pd12t.toml` hold the cross-checks and the stretch figures in the
+same way. The N-curve cross-check is
 `write_margin_ncurve_gap*`, at most 10 mV between the static and N-curve
 flip levels of the worse polarity. `write_margin_static_headroom*` requires
 that the timed margin never exceeds the static one. The two SNM methods
