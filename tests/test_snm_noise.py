@@ -2,13 +2,6 @@
 # test_snm_noise.py   hold SNM by DC noise sources against the butterfly
 # ======================================================================
 
-# The two SNM methods of the snm bench read the same curves, so a slip of
-# bias or ports in benches/snm.sp would pass both. Here the latch is
-# closed and DC noise sources in series with the inverter inputs are
-# raised until it loses its data (Seevinck's definition), on a deck whose
-# hold bias is written from the operation table, and each state's flip
-# level is compared with its own lobe of the butterfly.
-
 import math
 import re
 import sys
