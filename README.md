@@ -210,6 +210,16 @@ second. Both tests run in `make test`, after the build.
 `runs/retention_gmin/report.md` gives the hold SNM at fixed rails for
 gmin from 1e-14 to 1e-17 at sf_m40 and fs_85.
 
+`tests/test_snm_noise.py` checks the hold SNM by a second simulation.
+`benches/hand/noise_snm.sp` closes the latch of a copy of the schematic
+pd12t whose inverter gates are fed through DC noise sources, in the sense
+that upsets the stored data, under a hold bias written from the operation
+table. The noise is stepped by 0.5 mV from 0 V, for the stored 1 and the
+stored 0 apart, until the latch loses its data. Each state must keep its
+data at its own butterfly lobe of `benches/snm.sp` less 5 mV and lose it
+at the lobe plus 5 mV, at tt_25 and fs_85, and again at tt_25 on a copy
+with MNL three times wider, whose two lobes differ.
+
 ## 5. Faults
 
 Seven faults in `tests/faults/` are planted by sign-off in a copy of the
