@@ -260,13 +260,18 @@ writes at either corner. At sf_m40 and L = 0.18 um QB has risen only by
 23 to 104 mV when WWL falls, because the pull-up's current grows no
 faster than the capacitance it carries, and the next write of the column
 then pulls Q back up through MAL. The statement does not reach beyond
-the sub-space. A probe outside it, reported with the review of the write
-benches in issue 13 ("Measurement repairs from the review of the bitcell
-and write benches", section 6), took a pull-up length between 0.15 and
-0.18 um, cut-off switches wider than 3 um and a smaller pull-down. It
-wrote the pair at sf_m40 on the project's own wm bench with two
-same-column rewrites, with 0.225 V of margin without mismatch and with 7
-of 20 mismatch samples failing. The bounds are left to the search.
+the sub-space. The review of the write benches reported a probe outside
+it, with a pull-up length between 0.15 and 0.18 um, cut-off switches wider
+than 3 um and a smaller pull-down, that wrote the pair at sf_m40 with
+0.225 V of margin without mismatch and with 7 of 20 samples failing. The
+probe of ``runs/write_probe`` (pull-up 0.84/0.16 um, cut-off 7.0/0.15 um,
+pull-down 0.42/0.15 um, the other groups of the seed) gives the same
+picture on the project's wm bench with its same-column rewrites. It
+writes at sf_m40 with 0.225 V of margin without mismatch, and 6 of the
+20 samples miss the 0.150 V row, 5 of them failing at 0.9 V. The same
+sizing draws 2.03 nA of hold current at ff_85, twice the limit, because
+the pull-up that regenerates fast is the device that leaks. The bounds
+are left to the search.
 
 The seed
 (pull-up 0.84/0.18 um, cut-off 0.84/0.15 um, access 0.42/0.15 um, MD
