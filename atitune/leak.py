@@ -20,10 +20,13 @@ def check_pattern(pattern, row):
     if vdd <= 0:
         raise PostError(f"pattern {pattern}: rail at {vdd:g} V")
 
+    # to the nanovolt, so that a bit at exactly 0.8 VDD counts as settled
+    # (0.8 * 0.9 is 0.7200000000000001 in binary)
+    settled = round(SETTLED * vdd, 9)
     for bit, q, qb in ((0, q0, qb0), (1, q1, qb1)):
         stored = int(pattern[bit])
         sense = (q - qb) if stored else (qb - q)
-        if sense < SETTLED * vdd:
+        if sense < settled:
             raise PostError(f"pattern {pattern}: Q{bit} has not settled to {stored} "
                             f"(Q = {q:g} V, QB = {qb:g} V)")
 

@@ -2,35 +2,72 @@
 # wm.py   static and N-curve flip levels of the write margin bench
 # ======================================================================
 
-from collections import defaultdict
 from pathlib import Path
 
 from atitune.readers import PostError, read_columns, read_keys
 
-# Levels closer than this are the same sweep point
+# Fraction of the rail by which the latch must hold a state, as in the
+# timed write decision (benches/resolved.ngs)
+DONE = 0.8
+
+# Rows of an N-curve file belong to the same WWL level while they stay
+# within this of the first row of the level
 LEVEL_TOLERANCE = 1e-6
+
+
+def done_level(vdd):
+    """0.8 VDD as wm.sp compares with it: the deck substitutes the vector
+    into the variable done to 6 significant digits, which also makes a
+    point at exactly 0.8 VDD count (0.8 * 0.9 is 0.7200000000000001 in
+    binary)."""
+    return float(f"{DONE * vdd:.6g}")
 
 
 # ----------------------------------------------------------------------
 # Write flip levels
 # ----------------------------------------------------------------------
 
-def static_flip(levels, newdiff):
-    """First WWL level of a rising DC sweep at which the new data holds.
+def static_flip(levels, newdiff, vdd):
+    """Lowest WWL level of a rising DC sweep from which every higher point
+    holds the new data. None when no point leaves the old data.
 
-    None when the cell never flips. A sweep that starts flipped or
-    falls back later is refused."""
-    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+    newdiff is Q - QB in the new data's sense. A point holds the old data
+    at or below -0.8 VDD and the new data at or above +0.8 VDD, and is
+    undecided in between, as on the middle point of the latch. The sweep
+    must start on the old data. Undecided or new points below the flip
+    level are allowed, since near the fold the sweep may land on the
+    middle point or on either data. A sweep whose top point is undecided, or that
+    leaves the old data and holds it again at the top, is refused."""
+    if len(levels) < 2 or len(newdiff) != len(levels) \
+            or any(b <= a for a, b in zip(levels, levels[1:])):
         raise PostError("static sweep: WWL levels are not rising")
-    if newdiff[0] > 0:
-        raise PostError(f"static sweep: the cell already holds the new data "
-                        f"at WWL = {levels[0]:g} V")
-    for index, value in enumerate(newdiff):
-        if value > 0:
-            if any(later <= 0 for later in newdiff[index:]):
-                raise PostError(f"static sweep: the cell flips at WWL = "
-                                f"{levels[index]:g} V and falls back")
-            return levels[index]
+    done = done_level(vdd)
+
+    def state(value):
+        return "new" if value >= done else "old" if value <= -done else "undecided"
+
+    states = [state(value) for value in newdiff]
+    if states[0] != "old":
+        raise PostError(f"static sweep: the cell does not start on the old data, "
+                        f"newdiff = {newdiff[0]:g} V at WWL = {levels[0]:g} V "
+                        f"(the old data is at or below {-done:g} V)")
+
+    # the flip level starts the run of new points that reaches the top
+    flip = len(states)
+    while states[flip - 1] == "new":
+        flip -= 1
+    if flip < len(states):
+        return levels[flip]
+
+    if states[-1] == "undecided":
+        raise PostError(f"static sweep: the cell is undecided at the top, "
+                        f"newdiff = {newdiff[-1]:g} V at WWL = {levels[-1]:g} V, "
+                        f"so its flip level cannot be decided")
+    for level, kind, value in zip(levels, states, newdiff):
+        if kind != "old":
+            raise PostError(f"static sweep: the cell leaves the old data at WWL = "
+                            f"{level:g} V ({kind}, newdiff = {value:g} V) and holds "
+                            f"it again at the top")
     return None
 
 
@@ -57,20 +94,30 @@ def ncurve_flip(rows):
     """Lowest WWL level whose N-curve has lost the stored-1 crossing.
 
     rows are (WWL, forced level, injected current). The levels must
-    bracket the flip: the lowest keeps the crossing. None when every
-    level keeps it."""
-    curves = defaultdict(list)
+    bracket the flip: the lowest keeps the crossing. Consecutive rows
+    within LEVEL_TOLERANCE of a level's first row belong to that level,
+    and each level must have as many points as the others. None when
+    every level keeps it."""
+    curves = []
     for level, volts, current in rows:
-        key = round(level / LEVEL_TOLERANCE)
-        curves[key].append((volts, current))
+        if curves and abs(level - curves[-1][0]) <= LEVEL_TOLERANCE:
+            curves[-1][1].append((volts, current))
+            continue
+        if curves and level < curves[-1][0]:
+            raise PostError(f"N-curve: WWL = {level:g} V follows {curves[-1][0]:g} V, "
+                            f"the levels are not rising")
+        curves.append((level, [(volts, current)]))
     if len(curves) < 2:
         raise PostError("N-curve: fewer than two WWL levels")
+    first, points = curves[0]
+    for level, others in curves[1:]:
+        if len(others) != len(points):
+            raise PostError(f"N-curve: {len(others)} points at WWL = {level:g} V and "
+                            f"{len(points)} at {first:g} V")
 
     kept = []
-    for key in sorted(curves):
-        points = curves[key]
-        kept.append((key * LEVEL_TOLERANCE,
-                     keeps_stored_one([v for v, _ in points], [i for _, i in points])))
+    for level, points in curves:
+        kept.append((level, keeps_stored_one([v for v, _ in points], [i for _, i in points])))
 
     if not kept[0][1]:
         raise PostError(f"N-curve: the stored 1 is already lost at the lowest "
@@ -93,14 +140,21 @@ def worst_flip(flips):
 
 def wm_figures(folder):
     folder = Path(folder)
-    timed = read_keys(folder / "wm_timed.txt", ("vdd", "write_margin", "fails_at_vdd"))
+    path = folder / "wm_timed.txt"
+    timed = read_keys(path, ("vdd", "write_margin", "fails_at_vdd"))
     vdd = timed["vdd"]
+    if timed["fails_at_vdd"] not in (0, 1):
+        raise PostError(f"{path.name}: fails_at_vdd is {timed['fails_at_vdd']:g}, "
+                        f"not 0 or 1")
+    if timed["fails_at_vdd"] == 1 and timed["write_margin"] != 0:
+        raise PostError(f"{path.name}: fails_at_vdd is 1 with a write margin of "
+                        f"{timed['write_margin']:g} V, not 0")
 
     statics, ncurves = [], []
     for polarity in (0, 1):
         rows = read_columns(folder / f"static_{polarity}", 6)
         newdiff = [(1 - 2 * polarity) * (qb - q) for _, _, _, q, _, qb in rows]
-        statics.append(static_flip([row[1] for row in rows], newdiff))
+        statics.append(static_flip([row[1] for row in rows], newdiff, vdd))
 
         # the probe's current flows into the source, the opposite of the injected one
         rows = read_columns(folder / f"ncurve_{polarity}", 6)

@@ -91,96 +91,72 @@ set t_settled = "$&bench_settled"
 * Timed write, bisected on the WWL level
 * ----------------------------------------------------------------------
 
-set margin     = "$vdd"
-set fails      = 0
-set t_resolve_worst = 0
-
-foreach pol 0 1
-  foreach narrow 0 1
-    alterparam pol = $pol
-    alterparam narrow = $narrow
-
-    * full level first
-    set level = "$vdd"
-    source $bench_dir/wm_write.ngs
-    if $resolved eq 0
-      set fails = 1
-      set margin = 0
-      echo "write_margin_$pol$narrow = 0"
-      echo "t_resolve_ns_$pol$narrow unresolved at t_res"
-    else
-      let t_ns = 1e9*$t_resolve
-      echo "t_resolve_ns_$pol$narrow = $&t_ns"
-      if t_ns gt $t_resolve_worst
-        set t_resolve_worst = "$&t_ns"
-      end
-
-      * the lower bracket must fail, or the bisection is void
-      set level = 0
-      source $bench_dir/wm_write.ngs
-      if $resolved ne 0
-        echo "error: the cell writes with WWL at 0 V"
-        quit 1
-      end
-
-      set low  = 0
-      set high = "$vdd"
-      repeat 7
-        let mid = ($low + $high)/2
-        set level = "$&mid"
-        source $bench_dir/wm_write.ngs
-        if $resolved eq 1
-          set high = "$level"
-        else
-          set low = "$level"
-        end
-      end
-      let this = $vdd - $high
-      echo "write_margin_$pol$narrow = $&this"
-      if this lt $margin
-        set margin = "$&this"
-      end
-    end
-  end
-end
-
-* A run where the cell failed at the full level has no resolve time
-echo "write_margin = $margin"
-echo "fails_at_vdd = $fails"
-if $fails eq 0
-  echo "t_resolve_ns = $t_resolve_worst"
-end
-echo "vdd $vdd" > wm_timed.txt
-echo "write_margin $margin" >> wm_timed.txt
-echo "fails_at_vdd $fails" >> wm_timed.txt
+* benches/wm_timed.ngs runs the four writes through the script named by
+* write_script, in whose place a test can put a stub
+set write_script = "$bench_dir/wm_write.ngs"
+source $bench_dir/wm_timed.ngs
 
 * ----------------------------------------------------------------------
 * Static flip level and N-curves of the stored 1
 * ----------------------------------------------------------------------
 
-* The static sweep steps WWL up from 0 V with the column line at the rail
-* and the old data as the starting point, so the cell flips where the
-* old state stops existing. The N-curves force the node that holds the
-* 1 through a 1 mohm probe, up to 50 mV above the rail so that a stored
-* 1 at the rail still shows its crossing. Under the hsa compatibility mode a DC point
-* costs about 1.7 ms, so the N-curves cover only the 30 mV either side
-* of the static flip, which is wider than the 10 mV agreement they test.
+* The static sweep steps WWL up from 0 V with the column line at the
+* rail. Each level is solved on its own from the old data (the
+* .nodeset), so the cell flips where the old state stops existing. A
+* sweep that goes on from the level below can land on the new data 5 mV
+* lower (sf_m40 sample 4, write 1), where a solve from the old data
+* still finds the cell short of it.
+* A point holds the new data at or above 0.8 VDD of newdiff, as in the
+* timed write, and the flip level is the lowest from which every higher
+* point does (atitune/wm.py). Near the fold a point may still be on the
+* middle point (sf_m40 sample 9 at 0.400 V), which is below the flip.
+* The N-curves force the node that holds the 1 through a 1 mohm probe,
+* up to 50 mV above the rail so that a stored 1 at the rail still shows
+* its crossing. Under the hsa compatibility mode a DC point costs about
+* 1.7 ms, so the N-curves cover only the 30 mV either side of the static
+* flip, which is wider than the 10 mV agreement they test.
 set step = 0.005
 let top = $vdd + 0.05
 set top = "$&top"
+let points = floor($vdd/$step + 0.5) + 1
+set points = "$&points"
 alterparam static = 1
 foreach pol 0 1
   alterparam pol = $pol
   reset
-  dc vwwl 0 $vdd $step
-  set curve = "static_$pol"
-  wrdata $curve v(wwl) v(q0) v(qb0)
 
-  let newdiff = (1 - 2*$pol)*(v(qb0) - v(q0))
-  let flipped = newdiff gt 0
-  let first   = vecmin(flipped*v(wwl) + (1 - flipped)*$vdd)
-  let low     = first - 0.03
-  let high    = first + 0.03
+  * one DC point per level, appended to the file after the first; short
+  * is the highest level short of the new data
+  set curve = "static_$pol"
+  set index = 0
+  set short = 0
+  repeat $points
+    let level = $index*$step
+    set level = "$&level"
+    if $index eq 0
+      unset appendwrite
+    else
+      set appendwrite
+    end
+    dc vwwl $level $level $step
+    wrdata $curve v(wwl) v(q0) v(qb0)
+    let newdiff = (1 - 2*$pol)*(v(qb0) - v(q0))
+    if newdiff lt $done
+      set short = "$level"
+    end
+    destroy all
+    let next = $index + 1
+    set index = "$&next"
+  end
+  unset appendwrite
+
+  * the N-curves span the flip level, or the top when the top is short
+  let first = $short + $step
+  if first gt $vdd
+    let first = $vdd
+  end
+  let low  = first - 0.03
+  let high = first + 0.03
   if low lt 0
     let low = 0
   end

@@ -120,8 +120,32 @@ def test_repeated_pattern_voids(tmp_path):
         leak_figures(tmp_path)
 
 
+def settled_to(sense):
+    """Pattern 01 with the resolved level sense on both bits."""
+    levels = dict(LEVELS)
+    levels["01"] = (0.0, sense, sense, 0.0)
+    return levels
+
+
+# A stored bit counts from 0.8 VDD = 0.72 V of Q - QB in its own sense
+@pytest.mark.parametrize("sense", [0.72, 0.720001])
+def test_settled_just_inside(tmp_path, sense):
+    write_leak(tmp_path, even(1e-9), settled_to(sense))
+    leak_figures(tmp_path)
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_settled_just_past_voids(tmp_path, bit):
+    levels = settled_to(0.72)
+    levels["01"] = tuple(0.719999 if value == 0.72 and index // 2 == bit else value
+                         for index, value in enumerate(levels["01"]))
+    write_leak(tmp_path, even(1e-9), levels)
+    with pytest.raises(PostError, match=f"pattern 01: Q{bit} has not settled to {bit}"):
+        leak_figures(tmp_path)
+
+
 def test_missing_file_voids(tmp_path):
-    with pytest.raises(PostError):
+    with pytest.raises(PostError, match=r"^leak\.txt: no such file$"):
         leak_figures(tmp_path)
 
 
@@ -129,7 +153,7 @@ def test_garbled_line_voids(tmp_path):
     write_leak(tmp_path, even(1e-9))
     path = tmp_path / "leak.txt"
     path.write_text(path.read_text().replace("01 0.9", "01 0.9x", 1))
-    with pytest.raises(PostError):
+    with pytest.raises(PostError, match=r"^leak\.txt:2: not a number in '01 0\.9x "):
         leak_figures(tmp_path)
 
 
@@ -139,7 +163,7 @@ def test_short_line_voids(tmp_path):
     lines = path.read_text().splitlines()
     lines[2] = " ".join(lines[2].split()[:-1])
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(PostError):
+    with pytest.raises(PostError, match=r"^leak\.txt:3: 7 columns, expected 8$"):
         leak_figures(tmp_path)
 
 

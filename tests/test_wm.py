@@ -1,12 +1,13 @@
 # ======================================================================
-# test_post.py   static and N-curve flip levels of the wm bench
+# test_wm.py   static and N-curve flip levels of the wm bench
 # ======================================================================
 
 import pytest
 
 from atitune import post
 from atitune.readers import PostError, read_columns, read_keys
-from atitune.wm import keeps_stored_one, ncurve_flip, static_flip, worst_flip, wm_figures
+from atitune.wm import (LEVEL_TOLERANCE, keeps_stored_one, ncurve_flip, static_flip,
+                        worst_flip, wm_figures)
 
 VDD = 0.9
 
@@ -15,22 +16,98 @@ VDD = 0.9
 # Static sweep
 # ----------------------------------------------------------------------
 
+# 0.8 VDD, the level at which a point holds either data
+DONE = 0.72
+
+
 def test_static_flip_first_level_with_new_data():
-    assert static_flip([0.1, 0.2, 0.3, 0.4], [-0.8, -0.7, 0.8, 0.85]) == 0.3
+    assert static_flip([0.1, 0.2, 0.3, 0.4], [-0.8, -0.75, 0.8, 0.85], VDD) == 0.3
 
 
-def test_static_flip_needs_new_data_above_zero():
-    assert static_flip([0.1, 0.2, 0.3], [-0.8, 0.0, 1e-6]) == 0.3
-    assert static_flip([0.1, 0.2, 0.3], [-0.8, -1e-6, 0.0]) is None
+def test_static_flip_never_flips():
+    assert static_flip([0.1, 0.2, 0.3], [-0.9, -0.8, -DONE], VDD) is None
+
+
+# Q and QB of the write-1 sweep at sf_m40 sample 9, pair schematic, seed
+# sizing: the cell flips at 0.390 V, lands back by the old data at
+# 0.395 V and on the middle point at 0.400 V, and holds the new data from
+# 0.405 V. newdiff is Q - QB for write 1.
+SAMPLE_9 = [(0.370, 3.3528e-11, 0.89996), (0.375, 3.3413e-11, 0.89930),
+            (0.380, 3.5568e-11, 0.88803), (0.385, 4.3606e-09, 0.64599),
+            (0.390, 0.90000, 1.2470e-05), (0.395, 8.2554e-04, 0.43665),
+            (0.400, 0.34462, 0.36401), (0.405, 0.90000, 9.5008e-06),
+            (0.410, 0.90000, 8.6745e-06), (0.415, 0.90000, 7.9184e-06)]
+
+
+def test_static_flip_past_the_fold_of_sample_9():
+    levels = [level for level, _, _ in SAMPLE_9]
+    newdiff = [q - qb for _, q, qb in SAMPLE_9]
+    assert static_flip(levels, newdiff, VDD) == 0.405
+
+
+def test_static_flip_refuses_a_start_on_the_middle_point():
+    # the old rule took this for the old data and gave 0.01 V
+    with pytest.raises(PostError, match=r"does not start on the old data, "
+                                        r"newdiff = -0\.001 V at WWL = 0 V"):
+        static_flip([0.0, 0.005, 0.01], [-0.001, -0.0005, 0.85], VDD)
+
+
+def test_static_flip_refuses_a_start_on_the_new_data():
+    with pytest.raises(PostError, match="does not start on the old data"):
+        static_flip([0.1, 0.2], [0.8, 0.8], VDD)
+
+
+# A point holds the new data at or above 0.8 VDD and the old data at or
+# below -0.8 VDD, as in the timed write
+def test_static_flip_new_data_at_exactly_0p8_vdd():
+    assert static_flip([0.1, 0.2, 0.3], [-0.9, -0.9, DONE], VDD) == 0.3
+
+
+def test_static_flip_just_short_of_0p8_vdd_is_undecided():
+    # below the flip level the point does not count as new data
+    assert static_flip([0.1, 0.2, 0.3], [-0.9, DONE - 1e-6, 0.9], VDD) == 0.3
+    # at the top it leaves the sweep undecided
+    with pytest.raises(PostError, match=r"undecided at the top, newdiff = 0\.719999 V "
+                                        r"at WWL = 0\.3 V"):
+        static_flip([0.1, 0.2, 0.3], [-0.9, -0.9, DONE - 1e-6], VDD)
+
+
+def test_static_flip_old_data_at_exactly_0p8_vdd():
+    assert static_flip([0.1, 0.2], [-DONE, 0.9], VDD) == 0.2
+    with pytest.raises(PostError, match="does not start on the old data"):
+        static_flip([0.1, 0.2], [-DONE + 1e-6, 0.9], VDD)
+
+
+def test_static_flip_threshold_follows_the_rail():
+    assert static_flip([0.1, 0.2], [-1.0, 0.8], 1.0) == 0.2
+    with pytest.raises(PostError, match="undecided at the top"):
+        static_flip([0.1, 0.2], [-1.0, 0.8 - 1e-6], 1.0)
+
+
+def test_static_flip_new_data_below_the_flip_level_is_passed_over():
+    assert static_flip([0.1, 0.2, 0.3, 0.4], [-0.9, 0.9, -0.9, 0.9], VDD) == 0.4
+
+
+@pytest.mark.parametrize("middle", [0.0, 0.9, -DONE + 1e-6])
+def test_static_flip_refuses_leaving_the_old_data_and_holding_it_at_the_top(middle):
+    with pytest.raises(PostError, match=r"leaves the old data at WWL = 0\.2 V "
+                                        r"\((new|undecided), .*and holds it again at the top"):
+        static_flip([0.1, 0.2, 0.3], [-0.9, middle, -0.9], VDD)
+
+
+@pytest.mark.parametrize("top", [0.0, DONE - 1e-6, -DONE + 1e-6])
+def test_static_flip_refuses_an_undecided_top(top):
+    with pytest.raises(PostError, match="undecided at the top"):
+        static_flip([0.1, 0.2, 0.3], [-0.9, 0.9, top], VDD)
 
 
 def test_static_flip_refuses_bad_sweeps():
     with pytest.raises(PostError, match="not rising"):
-        static_flip([0.1, 0.3, 0.2], [-0.8, -0.7, 0.8])
-    with pytest.raises(PostError, match="already holds"):
-        static_flip([0.1, 0.2], [0.8, 0.8])
-    with pytest.raises(PostError, match="falls back"):
-        static_flip([0.1, 0.2, 0.3, 0.4], [-0.8, 0.8, -0.8, 0.8])
+        static_flip([0.1, 0.3, 0.2], [-0.8, -0.7, 0.8], VDD)
+    with pytest.raises(PostError, match="not rising"):
+        static_flip([0.1, 0.2, 0.3], [-0.8, 0.8], VDD)
+    with pytest.raises(PostError, match="not rising"):
+        static_flip([0.1], [-0.8], VDD)
 
 
 # ----------------------------------------------------------------------
@@ -83,6 +160,48 @@ def test_ncurve_flip_refuses_bad_brackets():
         ncurve_flip(curves([(0.30, True), (0.305, False), (0.31, True)]))
     with pytest.raises(PostError, match="fewer than two"):
         ncurve_flip(curves([(0.30, True)]))
+
+
+def jittered(rows, offset, every=2):
+    """rows with offset added to the level of every other row."""
+    return [(level + (offset if index % every else 0), volts, current)
+            for index, (level, volts, current) in enumerate(rows)]
+
+
+@pytest.mark.parametrize("offset", [0.9 * LEVEL_TOLERANCE, -0.9 * LEVEL_TOLERANCE])
+def test_ncurve_levels_just_inside_the_tolerance_are_one_level(offset):
+    rows = jittered(curves([(0.30, True), (0.305, True), (0.31, False)]), offset)
+    assert ncurve_flip(rows) == pytest.approx(0.31)
+
+
+def test_ncurve_levels_across_a_rounding_boundary_are_one_level():
+    # 0.3050005 V is where round(level / 1e-6) steps from 305000 to 305001
+    rows = curves([(0.30, True), (0.3050005, False)])
+    rows = [(level + (1e-10 if index % 2 else -1e-10) if level > 0.301 else level,
+             volts, current) for index, (level, volts, current) in enumerate(rows)]
+    assert ncurve_flip(rows) == pytest.approx(0.3050005)
+
+
+def test_ncurve_levels_just_past_the_tolerance_are_refused():
+    rows = curves([(0.30, True), (0.305, True), (0.31, False)])
+
+    # a curve whose later rows step 1.1 uV up splits into two short ones
+    split = [(level + (1.1 * LEVEL_TOLERANCE if index % 5 >= 3 else 0), volts, current)
+             for index, (level, volts, current) in enumerate(rows)]
+    with pytest.raises(PostError, match=r"2 points at WWL = 0\.300001 V and 3 at 0\.3 V"):
+        ncurve_flip(split)
+
+    # and one whose rows step back down is not rising
+    with pytest.raises(PostError, match="not rising"):
+        ncurve_flip(jittered(rows, 1.1 * LEVEL_TOLERANCE))
+    with pytest.raises(PostError, match="not rising"):
+        ncurve_flip(jittered(rows, -1.1 * LEVEL_TOLERANCE))
+
+
+def test_ncurve_levels_must_not_repeat():
+    rows = curves([(0.30, True), (0.305, True)])
+    with pytest.raises(PostError, match=r"WWL = 0\.3 V follows 0\.305 V"):
+        ncurve_flip(rows + rows[:5])
 
 
 # ----------------------------------------------------------------------
@@ -171,6 +290,36 @@ def test_wm_figures_of_an_unwritable_cell(tmp_path):
     assert figures["static_margin"] == 0
     assert figures["ncurve_margin"] == 0
     assert "static_flip_0" not in figures
+
+
+@pytest.mark.parametrize("fails", [2, 0.5, -1])
+def test_wm_figures_refuse_a_fails_flag_other_than_0_or_1(tmp_path, fails):
+    write_bench(tmp_path, fails=fails)
+    with pytest.raises(PostError, match=f"wm_timed.txt: fails_at_vdd is {fails:g}, not 0 or 1"):
+        wm_figures(tmp_path)
+
+
+def test_wm_figures_refuse_a_failed_write_with_a_margin(tmp_path):
+    write_bench(tmp_path, margin=0.2, fails=1)
+    with pytest.raises(PostError, match="wm_timed.txt: fails_at_vdd is 1 with a write "
+                                        "margin of 0.2 V, not 0"):
+        wm_figures(tmp_path)
+
+
+def test_wm_figures_static_sweep_of_sample_9(tmp_path):
+    # the write-1 sweep of sf_m40 sample 9 around its fold, old data below
+    # and new data above
+    write_bench(tmp_path, flips=(0.40, 0.405), ncurves=(0.40, 0.405))
+    points = {round(level, 3): (q, qb) for level, q, qb in SAMPLE_9}
+    lines = []
+    for step in range(181):
+        level = step * 0.005
+        q, qb = points.get(round(level, 3), (0.0, 0.9) if level < 0.37 else (0.9, 0.0))
+        lines.append(f" {level:.6e} {level:.6e} {level:.6e} {q:.6e} {level:.6e} {qb:.6e}")
+    (tmp_path / "static_1").write_text("\n".join(lines) + "\n")
+    figures = wm_figures(tmp_path)
+    assert figures["static_flip_1"] == pytest.approx(0.405)
+    assert figures["ncurve_gap"] == 0
 
 
 @pytest.mark.parametrize("name", ["wm_timed.txt", "static_1", "ncurve_0"])
