@@ -357,7 +357,6 @@ def level_after_time(xs, cs, currents, start, time, name="sweep"):
     """
     grid_check(xs, cs, name)
     grid_check(xs, currents, name)
-    # the node stops below the first level whose current is not positive
     if any(c <= 0 for c in cs):
         raise RblError(f"{name}: a capacitance is not positive")
     if time < 0:

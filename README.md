@@ -120,8 +120,10 @@ the bench precharges RBL and is released 0.5 ns before RWL rises. For the
 `t_droop_ns` runs from RWL at 50 % to RBL 100 mV below its level at that
 moment. For the 1 read the data are inverted, and `read1_droop_mv` is the
 fall of RBL over the same interval. A negative value means that RBL ends
-higher than it started, because the rising RWL couples it up through MR1
-by more than the 15 off rows pull it down. `read_disturb_mv` is the dip of
+higher than it started. The rising RWL couples it up through RBL's wire
+and through MR1 by more than the selected cell's RS, charging through MR1,
+takes from it, while the 15 off rows pull it down by about 1 uV in that
+time even at ff_85 (section 4.2). `read_disturb_mv` is the dip of
 a stored-1 QB when RWLB falls (finding R11). The two reads start with
 RWLB already low, and the edge has a run of its own. Its falling edge
 pulls RBL down through the RBL to RWLB coupling of 16 rows, further than
@@ -203,7 +205,24 @@ extracted cell at ss_m40 with C_RBL x 0.1 V / I_read within 30 %
 from `signoff extract`, the drain capacitance of 16 MR1 devices with that
 netlist's junction areas and the precharge drain, both from an AC run.
 I_read is the operating-point current of the MR1-MR2 stack with RBL
-50 mV below the rail. `tests/test_retention.py` runs the retention bench
+50 mV below the rail.
+
+The same test file compares the two other RBL figures with charge
+estimates at one corner each, on the extracted cell. The device
+capacitances and currents of both come from operating points and AC runs
+of the extracted devices alone. `read1_droop_mv` is compared at ff_85
+within 30 %. Its estimate adds, over the bench's own `t_droop_ns`, the
+RWL edge through RBL's wire and through MR1, the charge that the selected
+RS takes through MR1, and the leakage of the 15 off rows. The figure is
+the difference of a lift of about 5 mV and an RS pull of about 2.6 mV, so
+a sign slip or a factor of 2 in either term fails. `read_disturb_mv` is
+compared at sf_m40 within 20 %. Its estimate sums the charge that the
+falling RWLB pushes onto QB through its wire and through MR2, over the
+capacitance on QB taken along the dip, with the restore by MUR
+neglected. At sf_m40 MUR is in weak inversion and the estimate is sound.
+Where MUR is stronger the estimate runs high (+32 % at tt_25).
+
+`tests/test_retention.py` runs the retention bench
 at fs_85 and then the SNM bench at the rail found and 10 mV below it. The
 hold SNM must be at least snm_ret at the first and below it at the
 second. Both tests run in `make test`, after the build.
