@@ -214,13 +214,15 @@ of the extracted devices alone. `read1_droop_mv` is compared at ff_85
 within 30 %. Its estimate adds, over the bench's own `t_droop_ns`, the
 RWL edge through RBL's wire and through MR1, the charge that the selected
 RS takes through MR1, and the leakage of the 15 off rows. The figure is
-the difference of a lift of about 5 mV and an RS pull of about 2.6 mV, so
-a sign slip or a factor of 2 in either term fails. `read_disturb_mv` is
+the difference of a lift and a smaller RS pull, so a sign slip or a
+factor of 2 in either term fails. `read_disturb_mv` is
 compared at sf_m40 within 20 %. Its estimate sums the charge that the
 falling RWLB pushes onto QB through its wire and through MR2, over the
 capacitance on QB taken along the dip, with the restore by MUR
 neglected. At sf_m40 MUR is in weak inversion and the estimate is sound.
-Where MUR is stronger the estimate runs high (+32 % at tt_25).
+Where MUR is stronger the estimate runs high, because it leaves out the
+restore. The figures of both comparisons are in `doc/design_review.rst`
+section 3.
 
 `tests/test_retention.py` runs the retention bench
 at fs_85 and then the SNM bench at the rail found and 10 mV below it. The
