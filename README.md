@@ -123,7 +123,8 @@ fall of RBL over the same interval. A negative value means that RBL ends
 higher than it started. The rising RWL couples it up through RBL's wire
 and through MR1 by more than the selected cell's RS, charging through MR1,
 takes from it, while the 15 off rows pull it down by about 1 uV in that
-time even at ff_85 (section 4.2). `read_disturb_mv` is the dip of
+time even at ff_85 (`doc/design_review.rst` section 3). `read_disturb_mv`
+is the dip of
 a stored-1 QB when RWLB falls (finding R11). The two reads start with
 RWLB already low, and the edge has a run of its own. Its falling edge
 pulls RBL down through the RBL to RWLB coupling of 16 rows, further than
