@@ -124,9 +124,8 @@ higher than it started. The rising RWL couples it up through RBL's wire
 and through MR1 by more than the selected cell's RS, charging through MR1,
 takes from it, while the 15 off rows pull it down by about 1 uV in that
 time even at ff_85 (`doc/design_review.rst` section 3). `read_disturb_mv`
-is the dip of
-a stored-1 QB when RWLB falls (finding R11). The two reads start with
-RWLB already low, and the edge has a run of its own. Its falling edge
+is the dip of a stored-1 QB when RWLB falls (finding R11). The two reads
+start with RWLB already low, and the edge has a run of its own. Its falling edge
 pulls RBL down through the RBL to RWLB coupling of 16 rows, further than
 the bench's precharge device restores in 2 ns at ss_m40. In
 `runs/rwlb_edge/report.md` the edge takes RBL from 0.900 V to 0.657 V,
