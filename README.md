@@ -142,7 +142,10 @@ them above 5 ns.
 
 The write margin bench first writes at a WWL level of 0.9 V. A cell that is
 not resolved there prints `write_margin = 0` and `fails_at_vdd = 1`.
-Otherwise the level is bisected in seven steps between 0 V and 0.9 V. A
+Otherwise the level is bisected in seven steps between 0 V and 0.9 V.
+The timed loop and the choice of the worst case are in
+`benches/wm_timed.ngs`, which runs each write through the script that
+`wm.sp` names, so that a test can drive it with a stub. A
 write counts when Q - QB, in the sense of the new data, stays at or above
 0.8 VDD from t_res after WWL falls to half a cycle later
 (`benches/resolved.ngs`). The written column line is pulsed again every
@@ -153,8 +156,14 @@ the worst of the four runs. `t_resolve_ns` is the last moment after WWL falls
 at which the latch was short of 0.8 VDD, and 0 where it resolved while WWL
 was high.
 
-`static_margin` is VDD less the WWL level at which a DC sweep from the old
-data flips the cell. `ncurve_margin` is VDD less the lowest WWL level at
+`static_margin` is VDD less the static flip level. WWL is stepped from 0 V,
+and each level is solved on its own from the old data. A point holds the
+old data when Q - QB in the new sense is at or below -0.8 VDD, and the new
+data at or above +0.8 VDD, and is undecided in between, as on the middle
+point of the latch. The flip level is the lowest WWL from which every
+higher point holds the new data. A sweep that does not start on the old
+data, that is undecided at its top, or that leaves the old data and holds
+it again at the top voids the run. `ncurve_margin` is VDD less the lowest WWL level at
 which the N-curve of the stored 1 has lost its stable crossing. Both are
 taken on a 5 mV grid.
 
