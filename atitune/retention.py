@@ -2,10 +2,12 @@
 # retention.py   retention rail from the bisection of the bench
 # ======================================================================
 
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from atitune.readers import PostError, read_columns, read_keys
-from atitune.snm import read_butterfly, rotated_axis, square_search
+from atitune.snm import SnmError, read_butterfly, rotated_axis, square_search
 
 # Rails tried by the bench: the full rail, the check level and a bisection
 RAILS_TRIED = 10
@@ -13,6 +15,10 @@ RAILS_TRIED = 10
 # Largest difference between the bench's SNM of a rail and the one
 # computed again from its curves
 SNM_AGREEMENT = 2e-6
+
+# SNM and flag that the bench logs in its second pass for a rail whose
+# curves the SNM script could not read
+UNREAD = -1
 
 
 def retention_rail(tried, floor):
@@ -30,14 +36,53 @@ def retention_rail(tried, floor):
     return rail
 
 
-def bisection(folder, log, prefix, floor):
-    """Rail found by one pass of the bench, and the index of its curves."""
+def failed_below(tried, floor, rail):
+    """True if a rail tried below rail failed. A pass in which none did
+    ended at the bottom of its bisection: the cell may hold lower still,
+    and rail bounds the retention rail only from above."""
+    return any(level < rail and snm < floor for level, snm in tried)
+
+
+def falling(tried, tolerance=SNM_AGREEMENT):
+    """Pairs of rails tried, lower first, whose SNM falls as the rail rises.
+    The hold SNM rises with the rail, so such a pair marks curves that
+    ngspice did not converge."""
+    ordered = sorted(tried)
+    return [(low, high) for low, high in zip(ordered, ordered[1:])
+            if high[1] < low[1] - tolerance]
+
+
+@dataclass
+class Pass:
+    """One search of the bench: the rail found, the index of its curves,
+    whether a rail below it failed, the rails whose curves could not be
+    read (second pass only) and the pairs whose SNM falls with the rail."""
+    rail: float
+    index: int
+    bounded: bool
+    unread: list
+    falls: list
+
+    @property
+    def measures(self):
+        return self.bounded and not self.unread and not self.falls
+
+
+def bisection(folder, log, prefix, floor, may_be_unread=False):
+    """One pass of the bench from its log and curves."""
     path = Path(folder) / log
-    tried = []
-    for index, (count, rail, snm, _) in enumerate(read_columns(path, 4)):
+    tried, unread = [], []
+    for index, (count, rail, snm, flag) in enumerate(read_columns(path, 4)):
         if count != index:
             raise PostError(f"{path.name}: rail {index} is listed as {count:g}")
-        again = rotated_axis(read_butterfly(Path(folder) / f"{prefix}{index}")).snm
+        try:
+            again = rotated_axis(read_butterfly(Path(folder) / f"{prefix}{index}")).snm
+        except SnmError:
+            if not (may_be_unread and snm == UNREAD and flag == UNREAD):
+                raise
+            unread.append(rail)
+            tried.append((rail, snm))
+            continue
         if abs(again - snm) > SNM_AGREEMENT:
             raise PostError(f"{prefix}{index}: SNM {again:g} V from the curves, "
                             f"{snm:g} V in {path.name}")
@@ -46,18 +91,46 @@ def bisection(folder, log, prefix, floor):
     rail = retention_rail(tried, floor)
     if len(tried) != RAILS_TRIED:
         raise PostError(f"{path.name}: {len(tried)} rails, expected {RAILS_TRIED}")
-    return rail, [level for level, _ in tried].index(rail)
+    read = [(level, snm) for level, snm in tried if level not in unread]
+    return Pass(rail, [level for level, _ in tried].index(rail),
+                failed_below(tried, floor, rail), unread, falling(read))
+
+
+def why_not_measured(name, search):
+    if search.unread:
+        rails = ", ".join(f"{level:g}" for level in search.unread)
+        return f"at {name} no SNM could be read at {rails} V"
+    if search.falls:
+        (low, snm_low), (high, snm_high) = search.falls[0]
+        return (f"at {name} the SNM falls from {1000 * snm_low:.1f} mV at {low:g} V "
+                f"to {1000 * snm_high:.1f} mV at {high:g} V")
+    return f"at {name} the cell holds at the lowest rail tried, {search.rail:g} V"
 
 
 def retention_figures(folder):
     folder = Path(folder)
     floor = read_keys(folder / "retention_floor.txt", ("snm_ret",))["snm_ret"]
-    rail, index = bisection(folder, "retention.txt", "rail_", floor)
-    low_gmin, _ = bisection(folder, "retention_low_gmin.txt", "low_gmin_rail_", floor)
+    first = bisection(folder, "retention.txt", "rail_", floor)
+    second = bisection(folder, "retention_low_gmin.txt", "low_gmin_rail_", floor,
+                       may_be_unread=True)
 
-    butterfly = read_butterfly(folder / f"rail_{index}")
-    return {"vdd_ret": rail,
-            "ret_snm": rotated_axis(butterfly).snm,
-            "ret_snm_square": square_search(butterfly).snm,
-            "vdd_ret_low_gmin": low_gmin,
-            "gmin_move_mv": round(1000 * abs(rail - low_gmin), 3)}
+    butterfly = read_butterfly(folder / f"rail_{first.index}")
+    figures = {"vdd_ret": first.rail,
+               "ret_snm": rotated_axis(butterfly).snm,
+               "ret_snm_square": square_search(butterfly).snm}
+    if not second.unread:
+        figures["vdd_ret_low_gmin"] = second.rail
+
+    # A pass that ended at its bottom gives an upper bound, which still
+    # holds a maximum on the rail, but the difference of a bound and a
+    # rail (or of two bounds) measures no move, and nor does a pass with
+    # unconverged curves. The move is then left unprinted, so that the
+    # rows on it fail for want of a value.
+    if first.measures and second.measures:
+        figures["gmin_move_mv"] = round(1000 * abs(first.rail - second.rail), 3)
+    else:
+        reasons = [why_not_measured(name, search) for name, search in
+                   (("gmin 1e-15", first), ("gmin 1e-16", second)) if not search.measures]
+        print(f"retention: {'; '.join(reasons)}, so gmin_move_mv is not printed",
+              file=sys.stderr)
+    return figures

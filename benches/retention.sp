@@ -7,14 +7,26 @@ PD12T retention rail of the bitcell from its hold butterfly
 * One butterfly as in snm.sp, at hold bias with every line at the rail
 * lowered to the retention level. RS floats while the forced QB is low,
 * so at gmin 1e-16 and -40 C ngspice can need its transient fallback for
-* the operating point. RS drives no gate and leaves the curves alone.
+* the operating point. RS drives no gate, but at -40 C and rails below
+* 0.25 V ngspice also returns unconverged points on Q, mostly at gmin
+* 1e-16: the curves swept up and down then differ by tens of mV, and the
+* SNM can fall as the rail rises (runs/retention_gmin/report.md). The
+* second pass therefore carries on past curves that no SNM reads, and
+* the post script prints no move from a pass whose SNM falls with the
+* rail.
 XL rbl 0 rwlb 0 0 0 x ql rail_f rail 0 pd12t
 XR rbl 0 rwlb 0 0 0 x rail_f qbr rail 0 pd12t
 
+* The bisection runs down to 0.1 V, below the rail at every corner and
+* gmin (the lowest, 0.13 V, at sf_85 and at sf_m40 and tt_m40 with gmin
+* 1e-16), so that a rail below the result is tried and fails. Its last
+* step is 0.6 V / 256 = 2.3 mV. A pass that ends at the bottom all the
+* same gives vdd_ret as an upper bound and no move. Below 0.1 V the
+* curves at gmin 1e-16 and ss_m40 cross 5 times (0.07 V to 0.09 V).
 .param rail   = {vdd}
 .param top    = {vdd}
 .param check  = 0.7
-.param bottom = 0.2
+.param bottom = 0.1
 
 .csparam bench_top    = {top}
 .csparam bench_check  = {check}
@@ -64,7 +76,9 @@ foreach pass 0 1
   * The full rail, 0.7 V, then a bisection below 0.7 V if that holds
   * and above it if not. A cell that fails at the full rail has no
   * retention rail, so it is not bisected and the post script voids
-  * the run.
+  * the run. A pass that holds at every rail tried ends at the bottom,
+  * and its result only bounds the rail from above, so the post script
+  * then prints no move between the passes.
   set index = 0
   set top_holds = 1
   repeat 10

@@ -7,16 +7,32 @@ from pathlib import Path
 
 import pytest
 
-from atitune import post
+from atitune import ROOT, post
 from atitune.corners import PARAMS
 from atitune.readers import PostError
-from atitune.retention import retention_figures, retention_rail
+from atitune.retention import failed_below, retention_figures, retention_rail
 from atitune.snm import interpolate, read_butterfly, rotated_axis, snm_figures
 
 sys.path.insert(0, str(Path(__file__).parent))
 import spice  # noqa: E402
 
 FLOOR = PARAMS["snm_ret"]
+
+
+def bench_param(name):
+    """A .param of benches/retention.sp, so that the replayed bisection
+    follows the bench."""
+    for line in (ROOT / "benches/retention.sp").read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if words[:2] == [".param", name]:
+            return float(words[2])
+    raise KeyError(name)
+
+
+TOP, CHECK, BOTTOM = 0.9, bench_param("check"), bench_param("bottom")
+
+# Last step of the bisection below the check level
+STEP = (CHECK - BOTTOM) / 256
 
 
 # ----------------------------------------------------------------------
@@ -45,6 +61,24 @@ def test_a_failing_rail_above_bounds_the_result():
     assert retention_rail(tried, 0.02) == 0.7
 
 
+def test_a_failing_rail_below_bounds_the_rail():
+    tried = [(0.9, 0.30), (0.7, 0.20), (0.45, 0.08), (0.325, 0.015), (0.3875, 0.05)]
+    assert failed_below(tried, 0.02, retention_rail(tried, 0.02))
+
+
+def test_a_rail_that_holds_at_every_level_is_not_bounded():
+    tried = [(0.9, 0.30), (0.7, 0.20), (0.45, 0.08), (0.325, 0.03), (0.2625, 0.021)]
+    assert not failed_below(tried, 0.02, retention_rail(tried, 0.02))
+
+
+def test_a_failing_check_level_bounds_the_rail():
+    # 0.7 V fails, so the bisection runs between 0.7 V and 0.9 V
+    tried = [(0.9, 0.30), (0.7, 0.01), (0.8, 0.03), (0.75, 0.015), (0.775, 0.021)]
+    rail = retention_rail(tried, 0.02)
+    assert rail == 0.775
+    assert failed_below(tried, 0.02, rail)
+
+
 def test_no_retention_rail_when_the_full_rail_fails():
     with pytest.raises(PostError, match="no retention rail"):
         retention_rail([(0.9, 0.01), (0.7, 0.005)], 0.02)
@@ -70,36 +104,74 @@ def scaled(corners, rail):
 STEEP = [(0, 1.0), (0.4, 1.0), (0.6, 0.0), (1, 0)]
 
 
+# The curves are written on a 1 mV grid, on which the SNM of these
+# piecewise-linear cells rises with the rail at every rail the bisection
+# tries. On the bench's 5 mV grid their sharp corners make it fall in
+# places, which the post script takes for unconverged curves.
+FORCED_STEP = 0.001
+
+
+def forced_levels(rail):
+    steps = round((rail + 0.1) / FORCED_STEP)
+    return [-0.05 + FORCED_STEP * k for k in range(steps + 1)]
+
+
 def write_rail(path, rail, left, right):
     left, right = scaled(left, rail), scaled(right, rail)
-    steps = round((rail + 0.1) / 0.005)
-    forced = [-0.05 + 0.005 * k for k in range(steps + 1)]
+    forced = forced_levels(rail)
     lines = [f"{x:.9e} {left(x):.12e} {x:.9e} {right(x):.12e}" for x in forced]
     path.write_text("\n".join(lines) + "\n")
     return rotated_axis(read_butterfly(path)).snm
 
 
-def write_pass(folder, log, prefix, floor, rails, left, right):
-    """One pass of the bench, with its bisection replayed on the scaled cell."""
-    lines, levels = [], [0.9, 0.7]
-    low, high = 0.2, 0.7
+def write_unread(path, rail):
+    """Falling curves with a 5 mV step up halfway, as an unconverged point
+    leaves them: no SNM reads them."""
+    forced = forced_levels(rail)
+    steps = len(forced) - 1
+    level = [rail * (1 - k / steps) + (0.005 if k >= steps // 2 else 0)
+             for k in range(steps + 1)]
+    lines = [f"{x:.9e} {y:.12e} {x:.9e} {y:.12e}" for x, y in zip(forced, level)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_pass(folder, log, prefix, floor, rails, left, right, unread=(), cells_at=None):
+    """One pass of the bench, with its bisection replayed on the scaled cell.
+    The rails of index in unread get curves that no SNM reads, logged as
+    the bench logs them in its second pass, and cells_at gives another
+    cell at some indices."""
+    lines, levels = [], [TOP, CHECK]
+    low, high = BOTTOM, CHECK
     for index in range(2 + rails):
         rail = levels[index] if index < 2 else (low + high) / 2
-        snm = write_rail(Path(folder) / f"{prefix}{index}", rail, left, right)
-        lines.append(f"{index} {rail} {snm:.6g} 1")
+        path = Path(folder) / f"{prefix}{index}"
+        if index in unread:
+            write_unread(path, rail)
+            snm, flag = -1, -1
+        else:
+            # the bench decides on the SNM as it logs it
+            snm = float(f"{write_rail(path, rail, *(cells_at or {}).get(index, (left, right))):.6g}")
+            flag = 1
+        lines.append(f"{index} {rail} {snm:.6g} {flag}")
         if index >= 2:
             low, high = (low, rail) if snm >= floor else (rail, high)
     (Path(folder) / log).write_text("\n".join(lines) + "\n")
     return high
 
 
-def write_bench(folder, floor=FLOOR, rails=8):
+def write_bench(folder, floor=FLOOR, rails=8, first_cell=(LEFT, RIGHT),
+                second_cell=(STEEP, STEEP), **second_pass):
     """The files of both passes, and the rail of each."""
     (Path(folder) / "retention_floor.txt").write_text(f"snm_ret {floor}\n")
-    first = write_pass(folder, "retention.txt", "rail_", floor, rails, LEFT, RIGHT)
+    first = write_pass(folder, "retention.txt", "rail_", floor, rails, *first_cell)
     second = write_pass(folder, "retention_low_gmin.txt", "low_gmin_rail_", floor, 8,
-                        STEEP, STEEP)
+                        *second_cell, **second_pass)
     return first, second
+
+
+# The two lowest rails of a bisection that holds all the way down
+LOWEST = BOTTOM + STEP
+NEXT   = BOTTOM + 2 * STEP
 
 
 def test_post_finds_the_bisected_rail(tmp_path):
@@ -109,10 +181,11 @@ def test_post_finds_the_bisected_rail(tmp_path):
     assert figures["vdd_ret"] == pytest.approx(expected)
     assert 0.38 < figures["vdd_ret"] < 0.39
 
-    # the last step of the bisection is 0.5 V / 256
+    # the last step of the bisection is 0.6 V / 256
     rows = [line.split() for line in (tmp_path / "retention.txt").read_text().splitlines()]
     failing = max(float(rail) for _, rail, snm, _ in rows if float(snm) < 0.1)
-    assert figures["vdd_ret"] - failing == pytest.approx(0.5 / 256)
+    assert figures["vdd_ret"] - failing == pytest.approx(STEP)
+    assert STEP < 2.5e-3
     assert figures["ret_snm"] >= 0.1
     assert figures["ret_snm_square"] == pytest.approx(figures["ret_snm"], abs=1e-3)
 
@@ -125,6 +198,126 @@ def test_move_between_the_passes(tmp_path):
     assert 0.25 <= figures["vdd_ret_low_gmin"] < 0.26
     assert figures["gmin_move_mv"] == pytest.approx(1000 * (first - second), abs=1e-3)
     assert figures["gmin_move_mv"] > 100
+
+
+# ----------------------------------------------------------------------
+# A pass that ends at the bottom of its bisection
+# ----------------------------------------------------------------------
+
+def test_bottom_of_the_bisection():
+    # below the rail of ss_m40 and sf_m40 at gmin 1e-16, 0.13 V to 0.14 V
+    # (runs/retention_gmin/report.md), and the last step small against the
+    # 10 mV row on the move
+    assert BOTTOM <= 0.1
+    assert STEP < 2.5e-3
+
+
+@pytest.mark.parametrize("pass_at_bottom", ["first", "second"])
+def test_no_move_when_a_pass_holds_at_every_rail(tmp_path, monkeypatch, capsys,
+                                                 pass_at_bottom):
+    # the steep cell (0.4 x rail, 38 mV at the lowest rail tried on its
+    # 5 mV grid) holds at every rail tried against a floor of 35 mV, the
+    # other (0.26 x rail) from about 0.14 V
+    cells = {"first": ((STEEP, STEEP), (LEFT, RIGHT)),
+             "second": ((LEFT, RIGHT), (STEEP, STEEP))}[pass_at_bottom]
+    first, second = write_bench(tmp_path, floor=0.035, first_cell=cells[0],
+                                second_cell=cells[1])
+    bottom, found = (first, second) if pass_at_bottom == "first" else (second, first)
+    assert bottom == pytest.approx(LOWEST)
+    assert 0.13 < found < 0.15
+
+    figures = retention_figures(tmp_path)
+    assert "gmin_move_mv" not in figures
+    assert figures["vdd_ret"] == pytest.approx(first)
+    assert figures["vdd_ret_low_gmin"] == pytest.approx(second)
+    assert "gmin_move_mv is not printed" in capsys.readouterr().err
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["retention"]) == 0
+    out = capsys.readouterr().out
+    assert "vdd_ret =" in out
+    assert "gmin_move_mv" not in out
+
+
+def test_no_move_when_both_passes_hold_at_every_rail(tmp_path):
+    first, second = write_bench(tmp_path, floor=0.02)
+    assert first == pytest.approx(LOWEST) and second == pytest.approx(LOWEST)
+    figures = retention_figures(tmp_path)
+    assert "gmin_move_mv" not in figures
+    assert figures["vdd_ret"] == pytest.approx(LOWEST)
+
+
+@pytest.mark.parametrize("fails_at_lowest", [True, False])
+def test_result_one_step_above_a_failing_rail(tmp_path, fails_at_lowest):
+    # A floor between the SNM of the steep cell at the two lowest rails
+    # tried ends the first pass one step above a failing rail, and a floor
+    # just under its SNM at the lowest rail ends it at the bottom. The
+    # second pass finds its rail at about 0.15 V in both cases.
+    low = write_rail(tmp_path / "probe_low", LOWEST, STEEP, STEEP)
+    next_up = write_rail(tmp_path / "probe_next", NEXT, STEEP, STEEP)
+    assert next_up > low
+    floor = (low + next_up) / 2 if fails_at_lowest else low - 1e-6
+    first, second = write_bench(tmp_path, floor=floor, first_cell=(STEEP, STEEP),
+                                second_cell=(LEFT, RIGHT))
+    assert first == pytest.approx(NEXT if fails_at_lowest else LOWEST)
+    assert 0.14 < second < 0.16
+
+    figures = retention_figures(tmp_path)
+    assert figures["vdd_ret"] == pytest.approx(first)
+    if fails_at_lowest:
+        assert figures["gmin_move_mv"] == pytest.approx(1000 * (second - first), abs=1e-3)
+    else:
+        assert "gmin_move_mv" not in figures
+
+
+# ----------------------------------------------------------------------
+# Second pass with unconverged curves
+# ----------------------------------------------------------------------
+
+def test_unread_rail_of_the_second_pass_drops_the_move(tmp_path, capsys):
+    # rail 5 of the second pass has curves that no SNM reads
+    first, _ = write_bench(tmp_path, floor=0.1, unread={5})
+    rail = (tmp_path / "retention_low_gmin.txt").read_text().splitlines()[5].split()[1]
+    figures = retention_figures(tmp_path)
+    assert figures["vdd_ret"] == pytest.approx(first)
+    assert "vdd_ret_low_gmin" not in figures
+    assert "gmin_move_mv" not in figures
+    assert f"no SNM could be read at {float(rail):g} V" in capsys.readouterr().err
+
+
+def test_unread_rail_of_the_first_pass_voids_the_run(tmp_path):
+    write_bench(tmp_path, floor=0.1)
+    write_unread(tmp_path / "rail_5", 0.175)
+    lines = (tmp_path / "retention.txt").read_text().splitlines()
+    lines[5] = "5 0.175 -1 -1"
+    (tmp_path / "retention.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(PostError, match="rail_5"):
+        retention_figures(tmp_path)
+
+
+def test_unread_flag_with_readable_curves_is_stale(tmp_path):
+    write_bench(tmp_path, floor=0.1)
+    path = tmp_path / "retention_low_gmin.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:2] + ["-1", "-1"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(PostError, match="low_gmin_rail_5"):
+        retention_figures(tmp_path)
+
+
+@pytest.mark.parametrize("weak, printed", [(True, False), (False, True)])
+def test_snm_falling_with_the_rail_drops_the_move(tmp_path, capsys, weak, printed):
+    # At rail 3 of the second pass (0.25 V) the cell of the first pass
+    # gives 65 mV, below the 70 mV of the steep cell at 0.175 V, so the
+    # SNM falls as the rail rises. The steep cell there rises as it should.
+    cell = (LEFT, RIGHT) if weak else (STEEP, STEEP)
+    first, second = write_bench(tmp_path, floor=0.06, cells_at={3: cell})
+    figures = retention_figures(tmp_path)
+    assert figures["vdd_ret_low_gmin"] == pytest.approx(second)
+    assert ("gmin_move_mv" in figures) == printed
+    if not printed:
+        assert "the SNM falls from 70.0 mV at 0.175 V to 65.0 mV at 0.25 V" in \
+            capsys.readouterr().err
 
 
 def test_missing_second_pass_voids_the_run(tmp_path):
@@ -194,6 +387,7 @@ def test_rail_against_direct_snm_runs_at_fs_85(tmp_path):
     figures = retention_figures(tmp_path / "retention")
     rail = figures["vdd_ret"]
     assert 0.2 < rail < 0.7
+    assert "gmin_move_mv" in figures
 
     snm = {}
     for name, level in (("at", rail), ("below", rail - 0.010)):

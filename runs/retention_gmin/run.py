@@ -2,6 +2,7 @@
 # run.py   hold SNM and retention rail against gmin
 # ======================================================================
 
+import re
 import subprocess
 import sys
 import tempfile
@@ -11,13 +12,67 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from atitune.retention import retention_figures
-from atitune.snm import snm_figures  # noqa: E402
+from atitune.retention import retention_figures  # noqa: E402
+from atitune.snm import SnmError, read_butterfly, rotated_axis, snm_figures  # noqa: E402
 import spice  # noqa: E402
 
-CORNERS = ("sf_m40", "fs_85")
-RAILS   = (0.202, 0.3, 0.45)
-GMINS   = (1e-14, 1e-15, 1e-16, 1e-17)
+BENCH_CORNERS = ("tt_25", "ss_m40", "sf_m40", "fs_85")
+GMINS         = (1e-14, 1e-15, 1e-16, 1e-17)
+
+# Rails of the SNM tables: down to the bottom of the bisection at the
+# cold corners, where the rail lies lowest
+RAILS = {"ss_m40": (0.1, 0.12, 0.14, 0.16, 0.18, 0.202, 0.3, 0.45),
+         "sf_m40": (0.1, 0.12, 0.14, 0.16, 0.18, 0.202, 0.3, 0.45),
+         "fs_85":  (0.202, 0.3, 0.45)}
+
+# Rails at which the hold butterfly of retention.sp is swept up and down
+SWEEP_CORNERS = ("ss_m40", "sf_m40")
+SWEEP_RAILS   = (0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.22)
+
+
+def failing_below(folder, log, rail):
+    """Highest rail of one pass below rail that failed, or None if every
+    rail tried below it held."""
+    floor = float((folder / "retention_floor.txt").read_text().split()[1])
+    failed = [float(level) for _, level, snm, _ in
+              (line.split() for line in (folder / log).read_text().splitlines())
+              if float(snm) < floor and float(level) < rail]
+    return max(failed) if failed else None
+
+
+def sweep_deck(rails):
+    """retention.sp with its search replaced by a sweep of the forced
+    node up and then down at each rail, at gmin 1e-16."""
+    title, _, body = (ROOT / "benches/retention.sp").read_text().partition("\n")
+    lines = ["set num_threads=1", "set numdgt=15"]
+    for index, rail in enumerate(rails):
+        stop = rail + 0.05
+        lines += [f"alterparam rail = {rail}", "reset", "option gmin=1e-16",
+                  f"dc vf -0.05 {stop:.4f} 5m", f"wrdata up_{index} v(ql) v(qbr)",
+                  f"dc vf {stop:.4f} -0.05 -5m", f"wrdata down_{index} v(ql) v(qbr)"]
+    control = ".control\n" + "\n".join(lines) + "\n.endc"
+    return title, re.sub(r"\.control.*?\.endc", lambda _: control, body, flags=re.S)
+
+
+def up_and_down(corner, rails, folder, cells):
+    title, body = sweep_deck(rails)
+    spice.run(f"{title}\n{spice.header(corner, cells=cells)}{body}", folder, "sweep")
+    rows = []
+    for index, rail in enumerate(rails):
+        up = read_butterfly(folder / f"up_{index}")
+        down = folder / f"down_{index}"
+        down.write_text("\n".join(reversed(down.read_text().splitlines())) + "\n")
+        down = read_butterfly(down)
+        gap = max(max(abs(a[1] - b[1]) for a, b in zip(up.left, down.left)),
+                  max(abs(a[1] - b[1]) for a, b in zip(up.right, down.right)))
+        snm = []
+        for butterfly in (up, down):
+            try:
+                snm.append(f"{1000 * rotated_axis(butterfly).snm:.1f}")
+            except SnmError as error:
+                snm.append("void (" + str(error).split(": ", 1)[1] + ")")
+        rows.append((rail, 1000 * gap, *snm))
+    return rows
 
 
 def main():
@@ -29,24 +84,34 @@ def main():
              "# Hold SNM and retention rail against gmin", "",
              "Standalone ngspice runs of the benches on the extracted pd12t (signoff "
              "extract, sizing/pd12t.toml), without mismatch. The retention bench finds "
-             "the rail at the project's gmin (1e-15) and again at 1e-16.", "",
-             "| Corner | vdd_ret at 1e-15 (V) | vdd_ret at 1e-16 (V) | gmin_move_mv |",
-             "|---|---|---|---|"]
+             "the rail at the project's gmin (1e-15) and again at 1e-16, bisecting down "
+             "to 0.1 V. A pass in which no rail below its result failed gives only an "
+             "upper bound, and the post script then prints no gmin_move_mv.", "",
+             "| Corner | vdd_ret at 1e-15 (V) | highest failing rail below it (V) | "
+             "vdd_ret at 1e-16 (V) | highest failing rail below it (V) | gmin_move_mv |",
+             "|---|---|---|---|---|---|"]
     with tempfile.TemporaryDirectory() as folder:
-        for corner in CORNERS:
+        for corner in BENCH_CORNERS:
             run = Path(folder) / f"retention_{corner}"
             spice.run_bench("retention", corner, run, cells=cells)
             figures = retention_figures(run)
-            lines.append(f"| {corner} | {figures['vdd_ret']:.4f} | "
-                         f"{figures['vdd_ret_low_gmin']:.4f} | {figures['gmin_move_mv']:.1f} |")
+            below = [failing_below(run, log, figures.get(name, 0)) for log, name in
+                     (("retention.txt", "vdd_ret"), ("retention_low_gmin.txt", "vdd_ret_low_gmin"))]
+            below = ["none" if level is None else f"{level:.4f}" for level in below]
+            move = figures.get("gmin_move_mv")
+            low_gmin = figures.get("vdd_ret_low_gmin")
+            lines.append(f"| {corner} | {figures['vdd_ret']:.4f} | {below[0]} | "
+                         + ("void" if low_gmin is None else f"{low_gmin:.4f}")
+                         + f" | {below[1]} | "
+                         + ("not printed" if move is None else f"{move:.1f}") + " |")
 
-        for corner in CORNERS:
+        for corner, rails in RAILS.items():
             lines += ["", f"Hold SNM of benches/snm.sp at {corner} at fixed rails.", "",
-                      "| gmin | " + " | ".join(f"SNM at {rail:g} V (mV)" for rail in RAILS) + " |",
-                      "|---|" + "---|" * len(RAILS)]
+                      "| gmin | " + " | ".join(f"SNM at {rail:g} V (mV)" for rail in rails) + " |",
+                      "|---|" + "---|" * len(rails)]
             for gmin in GMINS:
                 values = []
-                for rail in RAILS:
+                for rail in rails:
                     run = Path(folder) / f"snm_{corner}_{gmin:g}_{rail:g}"
                     try:
                         spice.run_bench("snm", corner, run, vdd=rail, cells=cells, gmin=gmin)
@@ -54,6 +119,17 @@ def main():
                     except (spice.SpiceError, RuntimeError) as error:
                         values.append("void (" + str(error).splitlines()[0][:60] + ")")
                 lines.append(f"| {gmin:g} | " + " | ".join(values) + " |")
+
+        lines += ["", "The hold butterfly of benches/retention.sp at gmin 1e-16, swept up "
+                  "from -50 mV and then down again. A DC solution does not depend on the "
+                  "direction of the sweep, so a gap between the two marks a rail at which "
+                  "ngspice returned an unconverged point; the bench sweeps up only.", "",
+                  "| Corner | Rail (V) | largest gap up/down (mV) | SNM up (mV) | SNM down (mV) |",
+                  "|---|---|---|---|---|"]
+        for corner in SWEEP_CORNERS:
+            run = Path(folder) / f"sweep_{corner}"
+            for rail, gap, up, down in up_and_down(corner, SWEEP_RAILS, run, cells):
+                lines.append(f"| {corner} | {rail:g} | {gap:.1f} | {up} | {down} |")
 
     print("\n".join(lines))
     return 0

@@ -2,21 +2,32 @@
 
 # Hold SNM and retention rail against gmin
 
-Standalone ngspice runs of the benches on the extracted pd12t (signoff extract, sizing/pd12t.toml), without mismatch. The retention bench finds the rail at the project's gmin (1e-15) and again at 1e-16.
+Standalone ngspice runs of the benches on the extracted pd12t (signoff extract, sizing/pd12t.toml), without mismatch. The retention bench finds the rail at the project's gmin (1e-15) and again at 1e-16, bisecting down to 0.1 V. A pass in which no rail below its result failed gives only an upper bound, and the post script then prints no gmin_move_mv.
 
-| Corner | vdd_ret at 1e-15 (V) | vdd_ret at 1e-16 (V) | gmin_move_mv |
-|---|---|---|---|
-| sf_m40 | 0.2020 | 0.2020 | 0.0 |
-| fs_85 | 0.3699 | 0.3699 | 0.0 |
+| Corner | vdd_ret at 1e-15 (V) | highest failing rail below it (V) | vdd_ret at 1e-16 (V) | highest failing rail below it (V) | gmin_move_mv |
+|---|---|---|---|---|---|
+| tt_25 | 0.2008 | 0.1984 | 0.2008 | 0.1984 | 0.0 |
+| ss_m40 | 0.1820 | 0.1797 | 0.1258 | 0.1234 | 56.2 |
+| sf_m40 | 0.1797 | 0.1773 | 0.1422 | 0.1398 | 37.5 |
+| fs_85 | 0.3695 | 0.3672 | 0.3695 | 0.3672 | 0.0 |
+
+Hold SNM of benches/snm.sp at ss_m40 at fixed rails.
+
+| gmin | SNM at 0.1 V (mV) | SNM at 0.12 V (mV) | SNM at 0.14 V (mV) | SNM at 0.16 V (mV) | SNM at 0.18 V (mV) | SNM at 0.202 V (mV) | SNM at 0.3 V (mV) | SNM at 0.45 V (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1e-14 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 63.0 | 174.9 |
+| 1e-15 | 0.0 | 0.0 | 0.2 | 8.2 | 20.1 | 34.7 | 99.2 | 182.0 |
+| 1e-16 | 11.0 | 21.1 | 21.4 | 40.9 | 42.5 | 59.1 | 106.1 | 182.7 |
+| 1e-17 | 14.6 | 19.6 | void (hold.txt left curve: not a falling transfer curve) | void (hold.txt left curve: not a falling transfer curve) | 47.7 | 58.0 | void (hold.txt left curve: not a falling transfer curve) | void (hold.txt left curve: not a falling transfer curve) |
 
 Hold SNM of benches/snm.sp at sf_m40 at fixed rails.
 
-| gmin | SNM at 0.202 V (mV) | SNM at 0.3 V (mV) | SNM at 0.45 V (mV) |
-|---|---|---|---|
-| 1e-14 | 0.0 | 65.2 | 168.0 |
-| 1e-15 | 36.9 | 98.6 | 171.9 |
-| 1e-16 | 54.8 | 103.6 | 172.5 |
-| 1e-17 | 56.8 | 104.1 | 172.6 |
+| gmin | SNM at 0.1 V (mV) | SNM at 0.12 V (mV) | SNM at 0.14 V (mV) | SNM at 0.16 V (mV) | SNM at 0.18 V (mV) | SNM at 0.202 V (mV) | SNM at 0.3 V (mV) | SNM at 0.45 V (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1e-14 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 65.2 | 168.0 |
+| 1e-15 | 0.0 | 0.0 | 0.0 | 7.6 | 21.3 | 36.9 | 98.6 | 171.9 |
+| 1e-16 | 0.0 | 8.7 | 20.0 | 31.6 | 43.1 | 54.8 | 103.6 | 172.5 |
+| 1e-17 | 3.8 | 13.9 | 24.8 | 35.2 | 45.5 | 56.8 | 104.1 | 172.6 |
 
 Hold SNM of benches/snm.sp at fs_85 at fixed rails.
 
@@ -26,3 +37,22 @@ Hold SNM of benches/snm.sp at fs_85 at fixed rails.
 | 1e-15 | 0.0 | 0.0 | 65.0 |
 | 1e-16 | 0.0 | 0.0 | 65.0 |
 | 1e-17 | 0.0 | 0.0 | 65.0 |
+
+The hold butterfly of benches/retention.sp at gmin 1e-16, swept up from -50 mV and then down again. A DC solution does not depend on the direction of the sweep, so a gap between the two marks a rail at which ngspice returned an unconverged point; the bench sweeps up only.
+
+| Corner | Rail (V) | largest gap up/down (mV) | SNM up (mV) | SNM down (mV) |
+|---|---|---|---|---|
+| ss_m40 | 0.1 | 56.8 | 11.0 | 1.0 |
+| ss_m40 | 0.12 | 0.1 | 11.5 | 11.5 |
+| ss_m40 | 0.14 | 78.9 | 37.0 | 16.8 |
+| ss_m40 | 0.16 | 0.1 | 31.8 | 31.8 |
+| ss_m40 | 0.18 | 0.1 | 42.5 | 42.5 |
+| ss_m40 | 0.2 | 0.1 | 53.3 | 53.3 |
+| ss_m40 | 0.22 | 0.1 | 63.9 | 63.9 |
+| sf_m40 | 0.1 | 0.0 | 0.0 | 0.0 |
+| sf_m40 | 0.12 | 0.1 | 8.7 | 8.7 |
+| sf_m40 | 0.14 | 0.1 | 20.0 | 20.0 |
+| sf_m40 | 0.16 | 0.1 | 31.6 | 31.6 |
+| sf_m40 | 0.18 | 0.1 | 42.9 | 42.9 |
+| sf_m40 | 0.2 | 0.1 | 53.9 | 53.9 |
+| sf_m40 | 0.22 | 0.1 | 64.6 | 64.6 |
