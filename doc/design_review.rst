@@ -252,3 +252,144 @@ are printed by ``pytest -s`` on the sources of commit 141a05c.
        ``tests/test_snm.py``
      - In the CI run of e21881e the methods differed by at most
        0.115 mV, at tt_25 sample 8.
+
+4. Repairs of the bench measurements
+====================================
+
+A review of the landed benches found places where a figure could come out
+undecided, untested or unchecked, and one place where the locked limits
+were weaker than the specification (issue 13, "Measurement repairs from
+the review of the bitcell and write benches, and the locked corner rows").
+Each finding is listed below with its fix and the test or run that holds
+it. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - A row with samples and no corners is judged at tt_25 alone, so the
+       locked hold SNM, write margin, retention and half-select rows held
+       the typical corner only.
+     - The lock now holds the five ``_corners`` rows, ``write_margin_skew``
+       and ``rbl_droop_samples``. The locked files were copied again and
+       the project's own rows of the same names were removed from
+       ``signoff/pd12t.toml``.
+     - ``signoff lock`` and ``signoff validate`` pass, and every sign-off
+       run judges the locked rows.
+   * - M2
+     - RETENTION_CASE
+     - RETENTION_FIX
+     - RETENTION_TEST
+   * - M3
+     - ``static_flip`` counted any point with newdiff above 0 as flipped,
+       so a DC point on the middle point of the latch counted as the new
+       data, and a sweep that started on the middle point was taken as
+       the old data (``[-0.001, -0.0005, 0.85]`` gave 0.01 V).
+     - Each point is decided at 0.8 VDD as in the timed write. The flip
+       level is the lowest WWL from which every higher point holds the
+       new data. A sweep that does not start on the old data, ends
+       undecided, or leaves the old data and holds it again at the top
+       voids the run.
+     - ``tests/test_wm.py``: a start on the middle point, a point at
+       exactly 0.8 VDD and one just short of it, an undecided top, and
+       the sample 9 sequence below.
+   * - M4
+     - The static sweep at sf_m40 sample 9 landed on the middle point
+       near the fold (0.400 V), and its run was void.
+     - WWL is stepped with each level solved on its own from the old
+       data, so a level does not inherit a branch from the level below
+       (sf_m40 sample 4, write 1, reached the new data 5 mV early that
+       way). The middle point at 0.400 V lies below the flip level.
+     - In a sign-off run of e1d9030 every one of the 40 samples at
+       ss_m40 and sf_m40 gives a figure. Sample 9 flips at 0.400 V
+       (write 0) and 0.405 V (write 1), the N-curve levels are the same,
+       and the largest N-curve gap of the 40 samples is 5 mV.
+   * - M5
+     - The post read ``fails_at_vdd`` and never checked it.
+     - A value other than 0 or 1 voids the run, and so does
+       ``fails_at_vdd = 1`` with a margin other than 0 V.
+     - ``tests/test_wm.py``.
+   * - M6
+     - The worst of the four timed writes and the longest resolve time
+       were never tested with unequal values.
+     - The timed loop moved unchanged into ``benches/wm_timed.ngs``, which
+       runs each write through the script that ``wm.sp`` names.
+     - ``tests/test_wm_decision.py`` drives it with a stub write on a
+       trivial circuit: each of the four runs is the worst margin in
+       turn against each being the slowest, each fails at 0.9 V in turn,
+       and a lower bracket that writes voids the run.
+   * - M7
+     - The settled checks of ``wm_write.ngs`` and of the leak post, and
+       the level tolerance of the N-curve post, had no case just past
+       their limits. The N-curve levels were grouped by rounding, which is
+       no tolerance at a rounding boundary.
+     - The N-curve rows join a level while they lie within 1 uV of its
+       first row. The leak limit is rounded to the nanovolt, because
+       0.8 x 0.9 is 0.7200000000000001 in binary and a bit at exactly
+       0.8 VDD was refused.
+     - Cases at exactly 0.8 VDD and 1 uV short of it in
+       ``tests/test_wm_decision.py`` and ``tests/test_leak.py``, and levels
+       0.9 uV and 1.1 uV apart and across a rounding boundary in
+       ``tests/test_wm.py``.
+   * - M8
+     - The garbled-input tests of ``tests/test_leak.py`` asserted only that
+       some error was raised.
+     - Each asserts the file, line and cause of its refusal.
+     - ``tests/test_leak.py``.
+   * - M9
+     - The two SNM methods read the same curves, so a bias or port slip in
+       ``benches/snm.sp`` would pass both.
+     - A second simulation closes the latch with DC noise sources in
+       series with both inverter inputs, under a hold bias written from
+       the operation table.
+     - ``tests/test_snm_noise.py``, figures in section 3.
+   * - M10
+     - ``read1_droop_mv`` is negative at every corner, so a swapped sense
+       would pass its 50 mV maximum.
+     - A charge estimate at ff_85 of the RWL edge through RBL's wire and
+       MR1, the charge that the selected RS takes through MR1 and the
+       leakage of the off rows.
+     - ``tests/test_rbl.py``, within 30 %, figures in section 3.
+   * - M11
+     - ``read_disturb_mv`` had no comparison.
+     - A charge estimate at sf_m40 of the RWLB edge through its wire and
+       MR2 onto QB, over the capacitance on QB.
+     - ``tests/test_rbl.py``, within 20 %, figures in section 3.
+   * - M12
+     - ``doc/hand_equations.rst`` section 4 said that no size within the
+       bounds writes at ss_m40 and sf_m40, while the seed held the
+       pull-down, tried few pull-up lengths and capped the cell at an
+       area of the project's own choice.
+     - The section states the sub-space that the seed searched and that
+       the statement holds only inside it, and cites a probe outside it.
+     - ``runs/write_subspace`` (hand model, 128 sizes per corner) and
+       ``runs/write_probe`` (wm bench at sf_m40, 0.225 V without
+       mismatch, 6 of 20 samples below 0.150 V, 2.03 nA of hold current
+       at ff_85).
+   * - M13
+     - README section 4 listed ``static_margin`` and ``ncurve_margin`` as
+       bench figures and called every curve pair that does not cross
+       three times monostable. Some figures named no run.
+     - The table names the post's figures, a pair that crosses once is
+       monostable and any other count other than three voids the run, and
+       the RWLB edge figures come from ``runs/rwlb_edge``.
+     - README section 4.
+   * - M14
+     - The unit stage ran one test at a time and took 191 s to 210 s on
+       2 cores in CI, growing with every hand check.
+     - ``make unit`` runs pytest-xdist with one worker per core. The
+       extracted cell is made once under a file lock, and each test
+       keeps its own run folder.
+     - UNIT_TIMES
+   * - M15
+     - ``post.py`` imported the figures of ``snm.py`` and ``leak.py``, which
+       imported its reader and error, so the three formed a circle.
+     - ``atitune/readers.py`` holds the readers and the error. The wm,
+       leak, snm and retention figures each have their own module, and
+       ``post.py`` only dispatches.
+     - The whole unit suite.

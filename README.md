@@ -101,17 +101,30 @@ cross no times, twice, or four times or more void the run.
 The retention bench holds the cell rail, the n-well, RBL, RWLB and X at a
 lowered rail with the word lines at 0 V, and takes the hold butterfly at
 that rail. It tries 0.9 V and 0.7 V, then bisects eight times between
-0.2 V and 0.7 V (between 0.7 V and 0.9 V if 0.7 V fails). After each
+0.1 V and 0.7 V (between 0.7 V and 0.9 V if 0.7 V fails). After each
 rail the deck calls `python3 -m atitune.snm` through ngspice's `shell`
 and reads the rotated-axis SNM back, so the bisection and the post script
 use the same code. `vdd_ret` is the lowest rail tried whose SNM is at
 least snm_ret with every rail tried above it also passing, and the last
-bisection step is 2 mV. A cell that fails at 0.9 V has no retention rail,
-and its run is void. The search is then repeated with gmin at 1e-16, and
-`gmin_move_mv` is the move of the rail between the two (finding R9). The
-row `retention_gmin_move` holds it to 10 mV on the 20 samples at sf_m40 and
-fs_85. A run whose rail stops at the bottom of the bisection at both gmin
-values gives a move of 0 that bounds rather than measures it.
+bisection step is 0.6 V / 256 = 2.3 mV. A cell that fails at 0.9 V has
+no retention rail, and its run is void. The search is then repeated with
+gmin at 1e-16, and `gmin_move_mv` is the move of the rail between the two
+(finding R9). The row `retention_gmin_move` holds it to 10 mV on the 20
+samples at sf_m40 and fs_85.
+
+The bottom of 0.1 V lies below the rail at every corner and at both gmin
+values, so each pass normally has a failing rail just below its result.
+A pass that holds at every rail tried only bounds the rail from above.
+Its `vdd_ret` still decides the rows, whose limit is a maximum, but the
+post script then prints no `gmin_move_mv`, and the row fails for want of
+a value. At -40 C and rails under about 0.25 V ngspice can return DC
+points that are not converged, mostly at gmin 1e-16, and the curves swept
+up and down then differ by tens of mV (`runs/retention_gmin/report.md`).
+In the gmin 1e-16 pass a curve pair that the SNM script cannot read
+therefore counts as a failing rail, and the search goes on. The post
+script prints neither `vdd_ret_low_gmin` nor the move for such a pass,
+nor the move for a pass whose SNM falls as the rail rises. An unreadable
+curve pair in the first pass voids the run.
 
 The RBL bench places 16 extracted cells on one RBL. One row is selected,
 and the column's RWLB is low for every row. A kit pfet (1.0/0.15 um) in
