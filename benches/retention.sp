@@ -50,8 +50,11 @@ VF    rail_f 0 0
 .control
 set num_threads=1
 set numdgt=15
-set bench_dir = "$ROOT/benches"
-set root = "$ROOT"
+
+* ngspice lowercases the value of set, which breaks a project path with
+* capitals, so the paths are kept by setcs
+setcs bench_dir = "$ROOT/benches"
+setcs root = "$ROOT"
 
 * Vectors belong to the plot of one analysis, so every value that
 * outlives a rail is kept in a variable.

@@ -71,7 +71,10 @@ RQBF0 qbf  qb0 1e15
 .control
 set num_threads=1
 set numdgt=10
-set bench_dir = "$ROOT/benches"
+
+* ngspice lowercases the value of set, which breaks a project path with
+* capitals, so the paths are kept by setcs
+setcs bench_dir = "$ROOT/benches"
 
 let vdd = @vdd[dc]
 set vdd = "$&vdd"
@@ -93,7 +96,7 @@ set t_settled = "$&bench_settled"
 
 * benches/wm_timed.ngs runs the four writes through the script named by
 * write_script, in whose place a test can put a stub
-set write_script = "$bench_dir/wm_write.ngs"
+setcs write_script = "$bench_dir/wm_write.ngs"
 source $bench_dir/wm_timed.ngs
 
 * ----------------------------------------------------------------------
