@@ -6,9 +6,7 @@
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-# ngspice lowercases the paths that the benches source, so the copy's path has no capitals
-work=/tmp/write_probe_$$
-mkdir "$work"
+work=$(mktemp -d)
 
 # project copy with the probe sizing
 git -C "$root" archive HEAD | tar -x -C "$work"
