@@ -126,8 +126,10 @@ built yet" and has its row in ``signoff/pending``.
        ``atitune fit``. ``benches/retention.sp`` repeats its search at
        gmin = 1e-16 and prints ``gmin_move_mv``, which the row
        ``retention_gmin_move`` holds to 10 mV on 20 samples at sf_m40 and
-       fs_85. It is met at fs_85 (0 mV) and missed at sf_m40 sample 11
-       (11.7 mV), where gmin 1e-15 still reads the hold SNM low
+       fs_85. In the sign-off run of 7c385b5 it is met at fs_85 (0 mV)
+       and missed at sf_m40, where the rail falls by 18.75 to 44.53 mV
+       in the 19 samples that print a move, because gmin 1e-15 still
+       reads the hold SNM low at rails under 0.25 V
        (``runs/retention_gmin/report.md``). The miss is listed in
        ``signoff/pending`` (``pd12t:spec:retention_gmin_move*``).
    * - R10
@@ -213,9 +215,11 @@ pending rows.
 =====================================
 
 Each new kind of figure of the SNM, retention and RBL benches is compared
-once with a hand calculation or a second simulation. Both checks below are
-unit tests on the extracted pd12t and run in ``make test``. The figures
-are printed by ``pytest -s`` on the sources of commit 141a05c.
+once with a hand calculation or a second simulation. The checks below are
+unit tests and run in ``make test``, on the extracted pd12t except the
+noise-source check, which runs on the schematic. The figures of the first
+two rows are printed by ``pytest -s`` on the sources of commit 141a05c,
+and those of the last three on the sources of commit d6ff516.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +256,34 @@ are printed by ``pytest -s`` on the sources of commit 141a05c.
        ``tests/test_snm.py``
      - In the CI run of e21881e the methods differed by at most
        0.115 mV, at tt_25 sample 8.
+   * - ``snm.hold_snm``, second simulation
+     - DC noise sources in series with both inverter inputs of the
+       schematic cell, in the sense that upsets the stored data, stepped
+       by 0.5 mV until each state is lost. Each state must keep its data
+       at its own lobe less 5 mV and lose it at the lobe plus 5 mV.
+     - ``tests/test_snm_noise.py``
+     - Lost at 396.0 mV against lobes of 395.8 mV at tt_25, and at
+       336.5 mV against 336.0 mV at fs_85, for both states. With MNL
+       three times wider the stored 1 is lost at 377.0 mV (lobe
+       376.9 mV) and the stored 0 at 410.5 mV (lobe 409.9 mV).
+   * - ``rbl.read1_droop_mv``
+     - At ff_85, within 30 %, the charge that RBL and the selected RS
+       give to their neighbours over the bench's t_droop, over C_RBL.
+       Capacitances and currents come from AC runs and operating points
+       of the extracted devices alone.
+     - ``tests/test_rbl.py::test_read1_droop_against_hand_at_ff_85``
+     - RWL edge through RBL's wire −1.969 mV, through MR1 with RS
+       floating −3.002 mV, RS charged through MR1 +2.599 mV, leakage of
+       the 15 off rows +0.0008 mV. Hand −2.371 mV against −2.442 mV
+       simulated (−2.9 %).
+   * - ``rbl.read_disturb_mv``
+     - At sf_m40, within 20 %, the charge that the falling RWLB pushes
+       onto QB through its wire and MR2, over the capacitance on QB along
+       the dip, with the restore by MUR neglected.
+     - ``tests/test_rbl.py::test_read_disturb_against_hand_at_sf_m40``
+     - C_QB 5.95 fF. RWLB wire 3.62 mV, MR2 overlap 28.03 mV, MR2
+       channel 16.14 mV. Hand 47.79 mV against 48.05 mV simulated
+       (−0.5 %). The neglected MUR restore is 0.23 mV.
 
 4. Repairs of the bench measurements
 ====================================
@@ -282,9 +314,25 @@ it. No limit was changed.
      - ``signoff lock`` and ``signoff validate`` pass, and every sign-off
        run judges the locked rows.
    * - M2
-     - RETENTION_CASE
-     - RETENTION_FIX
-     - RETENTION_TEST
+     - At tt_25, ss_m40 and sf_m40 the retention rail stopped at the
+       0.2 V bottom of the bisection, and at sf_m40 four samples stopped
+       there at gmin 1e-16. ``gmin_move_mv`` was then the difference of
+       two bounds, yet it was printed and could pass.
+     - The bisection runs down to 0.1 V, below the rail at every corner
+       and gmin, with a last step of 2.3 mV. The post prints no move when
+       a pass has no failing rail below its result, when a curve pair of
+       the gmin 1e-16 pass cannot be read, or when a pass's SNM falls as
+       the rail rises. ``vdd_ret``, an upper bound in the first case,
+       stays printed.
+     - ``tests/test_retention.py``: a pass that holds at every rail prints
+       no move, in either pass and in both, a result one step above a
+       failing rail prints it, and unreadable or falling curves drop it.
+       In the sign-off run of 7c385b5 every pass of the 11 corners and
+       of the 40 samples at sf_m40 and fs_85 has a failing rail one step
+       below its result. ``vdd_ret`` is at most 0.370 V over the corners
+       (fs_85) and 0.412 V over the samples (fs_85 sample 15). The move
+       is 0 mV at fs_85 and 18.75 to 44.53 mV at sf_m40, where sample 13
+       prints none because its SNM at gmin 1e-16 falls as the rail rises.
    * - M3
      - ``static_flip`` counted any point with newdiff above 0 as flipped,
        so a DC point on the middle point of the latch counted as the new
@@ -376,7 +424,7 @@ it. No limit was changed.
        bench figures and called every curve pair that does not cross
        three times monostable. Some figures named no run.
      - The table names the post's figures, a pair that crosses once is
-       monostable and any other count other than three voids the run, and
+       monostable and a count other than one or three voids the run, and
        the RWLB edge figures come from ``runs/rwlb_edge``.
      - README section 4.
    * - M14
@@ -393,3 +441,11 @@ it. No limit was changed.
        leak, snm and retention figures each have their own module, and
        ``post.py`` only dispatches.
      - The whole unit suite.
+   * - M16
+     - Found while running ``runs/write_probe`` from a temporary folder.
+       ngspice lowercases the value of ``set``, so the paths that the wm
+       and retention decks built from ``$ROOT`` broke in a project path
+       with capitals, and every run there was void.
+     - The decks keep those paths with ``setcs``.
+     - ``tests/test_bench_paths.py`` runs both benches from a copy under a
+       folder with capitals. Both tests fail on the decks with ``set``.

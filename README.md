@@ -250,8 +250,10 @@ section 3.
 at fs_85 and then the SNM bench at the rail found and 10 mV below it. The
 hold SNM must be at least snm_ret at the first and below it at the
 second. Both tests run in `make test`, after the build.
-`runs/retention_gmin/report.md` gives the hold SNM at fixed rails for
-gmin from 1e-14 to 1e-17 at sf_m40 and fs_85.
+`runs/retention_gmin/report.md` gives the retention rail at both gmin
+values at tt_25, ss_m40, sf_m40 and fs_85, the hold SNM at fixed rails
+for gmin from 1e-14 to 1e-17 at ss_m40, sf_m40 and fs_85, and the gap
+between the hold curves swept up and down at gmin 1e-16.
 
 `tests/test_snm_noise.py` checks the hold SNM by a second simulation.
 `benches/hand/noise_snm.sp` closes the latch of a copy of the schematic
