@@ -422,9 +422,8 @@ def test_read1_droop_against_hand_at_ff_85(tmp_path):
     leak most, and even there they pull RBL down by about 1 uV. The figure is
     the lift by the RWL edge (about 5.0 mV) less the pull of the selected RS,
     which charges through MR1 (about 2.6 mV), so an error of either term
-    about doubles in the difference. At ss_85 and fs_85 the two nearly cancel
-    (0.7 and 0.9 mV left of a 4.6 mV lift) and the estimate would not be
-    sound. The window is the bench's own t_droop, which defines the figure.
+    about doubles in the difference. At ss_85 and fs_85 the two nearly cancel,
+    and the estimate would not be sound there. The window is the bench's own t_droop, which defines the figure.
     """
     netlist = spice.extracted_cell()
     values = spice.figures(run_rbl("ff_85", tmp_path / "bench", netlist))
@@ -452,9 +451,7 @@ def test_read_disturb_against_hand_at_sf_m40(tmp_path):
     at the dip), so it restores about 0.2 mV over an edge, and the fast nfets
     let MR2 pull RS to 0 V within about 40 ps after the edge, so the dip is
     complete before MUR acts. Where MUR is stronger or MR2 slower, the dip
-    forms while MUR restores it and the estimate without restore is high:
-    +11 % at tt_m40 and ff_m40, +16 % at ss_m40, +32 % at tt_25, up to +62 %
-    at fs_85 (standalone runs on the extracted cell).
+    forms while MUR restores it, and the estimate without restore is high.
     """
     netlist = spice.extracted_cell()
     simulated = spice.figures(run_rbl("sf_m40", tmp_path / "bench", netlist))["read_disturb_mv"]
