@@ -436,7 +436,8 @@ it. No limit was changed.
      - Clean clones built and run side by side on this machine, each on
        two cores of its own (taskset): ``make unit`` of 7ba0738 ran its
        326 tests one at a time in 349 s, and that of a5c2dc4 ran 461
-       tests on two workers in 285 s.
+       tests on two workers in 285 s. The same 461 tests one at a time
+       took 598 s on two cores.
    * - M15
      - ``post.py`` imported the figures of ``snm.py`` and ``leak.py``, which
        imported its reader and error, so the three formed a circle.
