@@ -36,11 +36,12 @@ def retention_rail(tried, floor):
     return rail
 
 
-def failed_below(tried, floor, rail):
-    """True if a rail tried below rail failed. A pass in which none did
-    ended at the bottom of its bisection: the cell may hold lower still,
-    and rail bounds the retention rail only from above."""
-    return any(level < rail and snm < floor for level, snm in tried)
+def failing_below(tried, floor, rail):
+    """Highest rail tried below rail that failed, or None. A pass in which
+    none did ended at the bottom of its bisection: the cell may hold lower
+    still, and rail bounds the retention rail only from above."""
+    failed = [level for level, snm in tried if level < rail and snm < floor]
+    return max(failed) if failed else None
 
 
 def falling(tried, tolerance=SNM_AGREEMENT):
@@ -55,17 +56,17 @@ def falling(tried, tolerance=SNM_AGREEMENT):
 @dataclass
 class Pass:
     """One search of the bench: the rail found, the index of its curves,
-    whether a rail below it failed, the rails whose curves could not be
+    the highest failing rail below it, the rails whose curves could not be
     read (second pass only) and the pairs whose SNM falls with the rail."""
     rail: float
     index: int
-    bounded: bool
+    below: float | None
     unread: list
     falls: list
 
     @property
     def measures(self):
-        return self.bounded and not self.unread and not self.falls
+        return self.below is not None and not self.unread and not self.falls
 
 
 def bisection(folder, log, prefix, floor, may_be_unread=False):
@@ -93,7 +94,7 @@ def bisection(folder, log, prefix, floor, may_be_unread=False):
         raise PostError(f"{path.name}: {len(tried)} rails, expected {RAILS_TRIED}")
     read = [(level, snm) for level, snm in tried if level not in unread]
     return Pass(rail, [level for level, _ in tried].index(rail),
-                failed_below(tried, floor, rail), unread, falling(read))
+                failing_below(tried, floor, rail), unread, falling(read))
 
 
 def why_not_measured(name, search):
@@ -107,12 +108,18 @@ def why_not_measured(name, search):
     return f"at {name} the cell holds at the lowest rail tried, {search.rail:g} V"
 
 
-def retention_figures(folder):
+def retention_passes(folder):
+    """Both passes of the bench, at gmin 1e-15 and 1e-16."""
     folder = Path(folder)
     floor = read_keys(folder / "retention_floor.txt", ("snm_ret",))["snm_ret"]
-    first = bisection(folder, "retention.txt", "rail_", floor)
-    second = bisection(folder, "retention_low_gmin.txt", "low_gmin_rail_", floor,
-                       may_be_unread=True)
+    return (bisection(folder, "retention.txt", "rail_", floor),
+            bisection(folder, "retention_low_gmin.txt", "low_gmin_rail_", floor,
+                      may_be_unread=True))
+
+
+def retention_figures(folder):
+    folder = Path(folder)
+    first, second = retention_passes(folder)
 
     butterfly = read_butterfly(folder / f"rail_{first.index}")
     figures = {"vdd_ret": first.rail,

@@ -423,7 +423,8 @@ def test_read1_droop_against_hand_at_ff_85(tmp_path):
     the lift by the RWL edge (about 5.0 mV) less the pull of the selected RS,
     which charges through MR1 (about 2.6 mV), so an error of either term
     about doubles in the difference. At ss_85 and fs_85 the two nearly cancel,
-    and the estimate would not be sound there. The window is the bench's own t_droop, which defines the figure.
+    and the estimate would not be sound there. The window is the bench's own
+    t_droop, which defines the figure.
     """
     netlist = spice.extracted_cell()
     values = spice.figures(run_rbl("ff_85", tmp_path / "bench", netlist))

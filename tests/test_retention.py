@@ -10,7 +10,7 @@ import pytest
 from atitune import ROOT, post
 from atitune.corners import PARAMS
 from atitune.readers import PostError
-from atitune.retention import failed_below, retention_figures, retention_rail
+from atitune.retention import failing_below, retention_figures, retention_rail
 from atitune.snm import interpolate, read_butterfly, rotated_axis, snm_figures
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -63,12 +63,19 @@ def test_a_failing_rail_above_bounds_the_result():
 
 def test_a_failing_rail_below_bounds_the_rail():
     tried = [(0.9, 0.30), (0.7, 0.20), (0.45, 0.08), (0.325, 0.015), (0.3875, 0.05)]
-    assert failed_below(tried, 0.02, retention_rail(tried, 0.02))
+    assert failing_below(tried, 0.02, retention_rail(tried, 0.02)) == 0.325
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_highest_of_two_failing_rails_below(order):
+    tried = [(0.9, 0.30), (0.7, 0.20), (0.45, 0.08)] + \
+        [(0.3, 0.012), (0.325, 0.015)][::order] + [(0.3875, 0.05)]
+    assert failing_below(tried, 0.02, 0.3875) == 0.325
 
 
 def test_a_rail_that_holds_at_every_level_is_not_bounded():
     tried = [(0.9, 0.30), (0.7, 0.20), (0.45, 0.08), (0.325, 0.03), (0.2625, 0.021)]
-    assert not failed_below(tried, 0.02, retention_rail(tried, 0.02))
+    assert failing_below(tried, 0.02, retention_rail(tried, 0.02)) is None
 
 
 def test_a_failing_check_level_bounds_the_rail():
@@ -76,7 +83,7 @@ def test_a_failing_check_level_bounds_the_rail():
     tried = [(0.9, 0.30), (0.7, 0.01), (0.8, 0.03), (0.75, 0.015), (0.775, 0.021)]
     rail = retention_rail(tried, 0.02)
     assert rail == 0.775
-    assert failed_below(tried, 0.02, rail)
+    assert failing_below(tried, 0.02, rail) == 0.75
 
 
 def test_no_retention_rail_when_the_full_rail_fails():
@@ -167,6 +174,16 @@ def write_bench(folder, floor=FLOOR, rails=8, first_cell=(LEFT, RIGHT),
     second = write_pass(folder, "retention_low_gmin.txt", "low_gmin_rail_", floor, 8,
                         *second_cell, **second_pass)
     return first, second
+
+
+def edit_log(path, row, columns):
+    """A bench log with some columns of one row replaced."""
+    lines = path.read_text().splitlines()
+    words = lines[row].split()
+    for column, text in columns.items():
+        words[column] = text
+    lines[row] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
 
 
 # The two lowest rails of a bisection that holds all the way down
@@ -288,19 +305,14 @@ def test_unread_rail_of_the_second_pass_drops_the_move(tmp_path, capsys):
 def test_unread_rail_of_the_first_pass_voids_the_run(tmp_path):
     write_bench(tmp_path, floor=0.1)
     write_unread(tmp_path / "rail_5", 0.175)
-    lines = (tmp_path / "retention.txt").read_text().splitlines()
-    lines[5] = "5 0.175 -1 -1"
-    (tmp_path / "retention.txt").write_text("\n".join(lines) + "\n")
+    edit_log(tmp_path / "retention.txt", 5, {1: "0.175", 2: "-1", 3: "-1"})
     with pytest.raises(PostError, match="rail_5"):
         retention_figures(tmp_path)
 
 
 def test_unread_flag_with_readable_curves_is_stale(tmp_path):
     write_bench(tmp_path, floor=0.1)
-    path = tmp_path / "retention_low_gmin.txt"
-    lines = path.read_text().splitlines()
-    lines[5] = " ".join(lines[5].split()[:2] + ["-1", "-1"])
-    path.write_text("\n".join(lines) + "\n")
+    edit_log(tmp_path / "retention_low_gmin.txt", 5, {2: "-1", 3: "-1"})
     with pytest.raises(PostError, match="low_gmin_rail_5"):
         retention_figures(tmp_path)
 
@@ -329,12 +341,7 @@ def test_missing_second_pass_voids_the_run(tmp_path):
 
 def test_post_refuses_a_stale_snm(tmp_path):
     write_bench(tmp_path, floor=0.1)
-    path = tmp_path / "retention.txt"
-    lines = path.read_text().splitlines()
-    words = lines[3].split()
-    words[2] = "0.5"
-    lines[3] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
+    edit_log(tmp_path / "retention.txt", 3, {2: "0.5"})
     with pytest.raises(PostError, match="rail_3"):
         retention_figures(tmp_path)
 
@@ -343,11 +350,8 @@ def test_post_refuses_a_stale_snm(tmp_path):
 def test_logged_snm_just_past_the_agreement(tmp_path, offset, refused):
     write_bench(tmp_path, floor=0.1)
     path = tmp_path / "retention.txt"
-    lines = path.read_text().splitlines()
-    words = lines[0].split()
-    words[2] = f"{float(words[2]) + offset:.9g}"
-    lines[0] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
+    snm = float(path.read_text().split()[2])
+    edit_log(path, 0, {2: f"{snm + offset:.9g}"})
     if refused:
         with pytest.raises(PostError, match="rail_0"):
             retention_figures(tmp_path)
