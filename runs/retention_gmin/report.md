@@ -2,7 +2,7 @@
 
 # Hold SNM and retention rail against gmin
 
-Standalone ngspice runs of the benches on the extracted pd12t (signoff extract, sizing/pd12t.toml), without mismatch. The retention bench finds the rail at the project's gmin (1e-15) and again at 1e-16, bisecting down to 0.1 V. A pass in which no rail below its result failed gives only an upper bound, and the post script then prints no gmin_move_mv.
+Run by `python3 runs/retention_gmin/run.py` on the sources of commit fe6b6dd. Standalone ngspice runs of the benches on the extracted pd12t (signoff extract, sizing/pd12t.toml), without mismatch. The retention bench finds the rail at the project's gmin (1e-15) and again at 1e-16, bisecting down to 0.1 V. A pass in which no rail below its result failed gives only an upper bound, and the post script then prints no gmin_move_mv.
 
 | Corner | vdd_ret at 1e-15 (V) | highest failing rail below it (V) | vdd_ret at 1e-16 (V) | highest failing rail below it (V) | gmin_move_mv |
 |---|---|---|---|---|---|
