@@ -5,6 +5,7 @@
 import os
 import sys
 
+from atitune.halfsel import halfsel_figures
 from atitune.leak import leak_figures
 from atitune.readers import PostError
 from atitune.retention import retention_figures
@@ -12,7 +13,7 @@ from atitune.snm import snm_figures
 from atitune.wm import wm_figures
 
 BENCHES = {"wm": wm_figures, "leak": leak_figures, "snm": snm_figures,
-           "retention": retention_figures}
+           "retention": retention_figures, "halfsel": halfsel_figures}
 
 
 def main(argv=None):
