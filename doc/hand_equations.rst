@@ -314,4 +314,8 @@ run.
      - at most 0.090 V
 
 Hold SNM, retention, the half-select flips and the pattern have no hand
-model and are left to their benches.
+model and are left to their benches. The half-select prediction above is
+the dip of a stored 1. The half-select bench finds the column
+half-selected stored 0 with X at the rail larger at every corner, because
+MAL lifts it against MNL, and that case has no hand model
+(``doc/design_review.rst`` section 5).

@@ -80,6 +80,7 @@ The benches, their figures and the rows that judge them are listed below.
 | `rbl.sp` | pd12t | `t_droop_ns`, `read1_droop_mv`, `read_disturb_mv` | `rbl_droop`, `rbl_droop_samples`, `read1_droop` (stretch), `rbl_droop_corners` and `read1_droop_corners` (stretch) |
 | `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns` and the same of each write case, and from the post script (`atitune/wm.py`) `static_margin`, `ncurve_margin`, the flip levels of each polarity, `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
 | `leak.sp` | pd12t_pair | `i_hold_na` from the post script (`atitune/leak.py`) | `hold_leakage`, `hold_leakage_corners` (stretch) |
+| `halfsel.sp` | pd12t_pair | `disturb`, `flips`, the worst victim cycle (`worst_*`), `disturb_` of each run and X at each half-select (`x_start_*`), all from the post script (`atitune/halfsel.py`) | `half_select_disturb`, `half_select_flips`, `half_select_skew`, `half_select_disturb_corners`, `half_select_flips_corners` |
 
 The SNM bench opens the latch with two instances at each bias. One has QB
 forced through its port and Q recorded, the other Q forced and QB
@@ -185,6 +186,60 @@ pair in hold, halved per cell, for the worst of the four data patterns. The
 run is void when the current returned through VSS and the low word lines
 differs from it by more than 1 %.
 
+The half-select bench places three rows of the pair on the two columns of
+the pair. Each row has its own WWL, X and write foot, and the column lines
+WLA, WLB, RBL and RWLB are shared by the rows. RWL is low, so the read
+lines stay at their hold levels. Two writes are made one t_cyc apart.
+Cycle 1 writes the pair mate of the cell in row 0, column 0, so that X of
+row 0 falls to 0 V with it. Cycle 2 writes row 2, column 0, and its column
+line opens the cell in row 0, column 0 while MXU is still recharging X of
+row 0, 4.5 ns after WWL fell in the wide window. The sequence is run for
+write 0 (through WLA) and write 1 (through WLB), each with the widest and
+the narrowest column-line window of the write margin bench, and every
+line has 50 ps edges. The stimulus of write 0 in the wide window is given
+in the table below, with times from t0 = 1 ns. Write 1 uses WLB in place
+of WLA and holds the opposite data in every cell. The narrow window
+rises with WWL and falls 0.5 ns before it.
+
+| Line | Cycle 1 | Cycle 2 |
+|---|---|---|
+| WWL0 | 0 to 5 ns | low |
+| WWL1 | low | low |
+| WWL2 | low | 10 to 15 ns |
+| WLA1 | -0.5 to 5 ns | low |
+| WLA0 | low | 9.5 to 15 ns |
+| WLB0, WLB1 | low | low |
+
+The data and the half-selects of each cell are listed below. "Opened"
+is the node on the access device that the column line turns on (Q for
+write 0).
+
+| Cell | Data on the opened node | Cycle 1 | Cycle 2 |
+|---|---|---|---|
+| Row 0, column 0 | 1 | row half-selected | column half-selected, X recharging |
+| Row 0, column 1 | 1 (old data) | written | hold |
+| Row 1, column 0 | 0 | hold | column half-selected, X at the rail |
+| Row 1, column 1 | 1 | column half-selected, X at the rail | hold |
+| Row 2, column 0 | 1 (old data) | hold | written |
+| Row 2, column 1 | 0 | column half-selected, X at the rail | row half-selected |
+
+The post script finds the written and half-selected cells of each cycle
+from the line waveforms. A cycle starts 50 ps before its earliest edge
+and lasts t_cyc. A written cell becomes a victim again only t_res after
+its WWL falls, which is after the end of the sequence. `disturb` is the
+largest excursion of a victim's Q or QB, over its victim cycles, from the
+level held at the start of its first one. `flips` counts the victim
+cycles at whose end the data, judged at 0.8 VDD, is not the data at their
+start, so that a victim left undecided counts. A victim that does not hold
+its data at 0.8 VDD from the start of the run to its first half-select, or
+a missing, short or garbled file, voids the run. The worst victim cycle is
+printed as numbers (`worst_write`, `worst_narrow`, `worst_row`,
+`worst_column`, `worst_cycle`, and `worst_column_kind`, 1 for a column
+half-select and 0 for a row one) with X of its row at the 50 % edge of the
+half-select (`worst_x_start`). The rising WWL of a row half-select kicks X
+above the rail before MD pulls it down, so X at those edges reads about
+1.1 V.
+
 The figures of the seed sizing at each corner and sample are in
 `runs/write_path/report.md`, generated from a sign-off run by
 `runs/write_path/report.py`.
@@ -245,6 +300,21 @@ neglected. At sf_m40 MUR is in weak inversion and the estimate is sound.
 Where MUR is stronger the estimate runs high, because it leaves out the
 restore. The figures of both comparisons are in `doc/design_review.rst`
 section 3.
+
+`tests/test_halfsel_checks.py` compares the half-select bench with a
+second simulation and with charge estimates on the pair schematic. The
+column half-select of a stored 0 with X at the rail is compared with a DC
+operating point of the pair (`benches/hand/plateau.sp`) at tt_25 and
+sf_m40. At sf_m40 MXU cannot hold X against MAL, so X falls to about
+30 mV, and the bench's excursion there is a peak before that fall rather
+than the DC level. A stored 1 opened onto a recharging X is compared with
+charge-sharing estimates at sf_m40, at the bench's own timing and with
+t_cyc shortened to 5.8 ns and 6 ns, so that X is low at the edge.
+`tests/test_halfsel_bench.py` checks the stimulus of the sequence and
+compares the dip of a stored 1 after the falling column line with
+`hand.half_select_dip` at tt_25 and sf_m40 within 30 %. The comparisons
+that miss are listed in the tests with their figures, and all figures are
+in `doc/design_review.rst` section 5.
 
 `tests/test_retention.py` runs the retention bench
 at fs_85 and then the SNM bench at the rail found and 10 mV below it. The
