@@ -519,7 +519,7 @@ The others belong to the evaluator and the search, which are not built yet.
 
 The half-select figures are compared with a second simulation and with
 hand estimates below. The figures are printed by ``pytest -s`` on the
-sources of this issue, on the pair schematic with the seed sizing.
+sources of f5dbacc, on the pair schematic with the seed sizing.
 
 .. list-table::
    :header-rows: 1

@@ -240,6 +240,18 @@ half-select (`worst_x_start`). The rising WWL of a row half-select kicks X
 above the rail before MD pulls it down, so X at those edges reads about
 1.1 V.
 
+In the sign-off run of the sources of 69d29f4 (71 runs of the bench on the
+pair schematic) no victim flipped. Without mismatch the largest
+disturbance was 73.1 mV at sf_85, and at every corner it was a column
+half-selected stored 0 with X at the rail, which MAL lifts against MNL.
+The 20 samples at tt_25 reached 149.1 mV (sample 11, row 2, column 1,
+cycle 1, write 0, wide window), and those at sf_m40 and fs_85 135.7 mV and
+115.1 mV (sample 11 at both), so `half_select_disturb` and
+`half_select_skew` are missed and listed in `signoff/pending`. X of the
+recharging row was 0.887 V at the cycle 2 edge at sf_m40 and 0.851 V at
+its lowest (sf_m40 sample 8), and the stored 1 opened onto it moved by
+about 30 mV, as much as one opened onto an X at the rail.
+
 The figures of the seed sizing at each corner and sample are in
 `runs/write_path/report.md`, generated from a sign-off run by
 `runs/write_path/report.py`.
