@@ -6,10 +6,7 @@ import bisect
 from dataclasses import dataclass
 from pathlib import Path
 
-from atitune.readers import PostError, read_columns, read_keys
-
-# Fraction of the rail by which a victim must hold its data
-DONE = 0.8
+from atitune.readers import PostError, read_columns, read_keys, settled_level
 
 ROWS    = 3
 COLUMNS = 2
@@ -48,15 +45,9 @@ class VictimCycle:
         return int(self.run[1])
 
 
-def done_level(vdd):
-    """0.8 VDD to the nanovolt, so that a node at exactly 0.8 VDD counts
-    (0.8 * 0.9 is 0.7200000000000001 in binary)."""
-    return round(DONE * vdd, 9)
-
-
 def data(q, qb, vdd):
     """1 or 0 when Q - QB is at least 0.8 VDD either way, else None."""
-    done = done_level(vdd)
+    done = settled_level(vdd)
     if q - qb >= done:
         return 1
     if qb - q >= done:
@@ -210,9 +201,14 @@ def worst(found):
     return max(found, key=lambda entry: entry.excursion)
 
 
+def read_times(folder):
+    """Rail, start of cycle 1, cycle, t_res and end of the sequence."""
+    return read_keys(Path(folder) / "halfsel_times.txt", ("vdd", "first", "cycle", "res", "end"))
+
+
 def halfsel_records(folder):
     folder = Path(folder)
-    times = read_keys(folder / "halfsel_times.txt", ("vdd", "first", "cycle", "res", "end"))
+    times = read_times(folder)
     vdd, first, cycle = times["vdd"], times["first"], times["cycle"]
     if vdd <= 0 or cycle <= 0:
         raise PostError(f"halfsel_times.txt: rail {vdd:g} V and cycle {cycle:g} s")

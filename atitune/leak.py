@@ -4,12 +4,9 @@
 
 from pathlib import Path
 
-from atitune.readers import PostError, read_columns
+from atitune.readers import PostError, read_columns, settled_level
 
 PATTERNS = ("00", "01", "10", "11")
-
-# Fraction of the rail by which a stored bit must be resolved
-SETTLED = 0.8
 
 # Allowed gap between delivered and returned current, of the delivered
 BALANCE = 0.01
@@ -20,9 +17,7 @@ def check_pattern(pattern, row):
     if vdd <= 0:
         raise PostError(f"pattern {pattern}: rail at {vdd:g} V")
 
-    # to the nanovolt, so that a bit at exactly 0.8 VDD counts as settled
-    # (0.8 * 0.9 is 0.7200000000000001 in binary)
-    settled = round(SETTLED * vdd, 9)
+    settled = settled_level(vdd)
     for bit, q, qb in ((0, q0, qb0), (1, q1, qb1)):
         stored = int(pattern[bit])
         sense = (q - qb) if stored else (qb - q)

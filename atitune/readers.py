@@ -6,8 +6,18 @@ import math
 from pathlib import Path
 
 
+# Fraction of the rail by which a stored bit must be resolved
+SETTLED = 0.8
+
+
 class PostError(RuntimeError):
     pass
+
+
+def settled_level(vdd):
+    """0.8 VDD to the nanovolt, so that a node at exactly 0.8 VDD counts
+    (0.8 * 0.9 is 0.7200000000000001 in binary)."""
+    return round(SETTLED * vdd, 9)
 
 
 def read_columns(path, count):

@@ -12,7 +12,6 @@ import spice  # noqa: E402
 
 from atitune import ROOT, halfsel, hand, sizing  # noqa: E402
 from atitune.corners import PARAMS, VDD  # noqa: E402
-from atitune.readers import read_keys  # noqa: E402
 
 SIZING    = sizing.load(ROOT / "sizing/pd12t.toml")
 AGREEMENT = 0.30
@@ -35,8 +34,7 @@ def runs(tmp_path_factory):
 
 
 def wave(folder, run):
-    times = read_keys(folder / "halfsel_times.txt",
-                              ("vdd", "first", "cycle", "res", "end"))
+    times = halfsel.read_times(folder)
     return halfsel.Wave(folder / f"halfsel_{run}", times["end"]), times
 
 

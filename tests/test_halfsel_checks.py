@@ -14,7 +14,6 @@ import spice  # noqa: E402
 
 from atitune import ROOT, halfsel, hand, sizing  # noqa: E402
 from atitune.corners import PARAMS, VDD  # noqa: E402
-from atitune.readers import read_keys  # noqa: E402
 
 SIZING = sizing.load(ROOT / "sizing/pd12t.toml")
 CORNER = "sf_m40"
@@ -102,7 +101,7 @@ def run_halfsel(folder, t_cyc, corner=CORNER):
         title, _, body = (ROOT / "benches/halfsel.sp").read_text().partition("\n")
         spice.run(f"{title}\n{header}{body}", folder, "halfsel")
 
-    times = read_keys(folder / "halfsel_times.txt", ("vdd", "first", "cycle", "res", "end"))
+    times = halfsel.read_times(folder)
     return Run(halfsel.halfsel_records(folder), halfsel.Wave(folder / "halfsel_00", times["end"]),
                times)
 
@@ -155,10 +154,13 @@ def test_plateau(bench, plateau, case):
     level = 1e3 * (run.wave.at(name, middle) - run.held(name))
     x_middle = run.wave.at(f"x{top.row}", middle)
 
+    cell = hand.Cell(SIZING, corner)
     print(f"plateau at {corner}: row {top.row} column {top.column} cycle {top.cycle}, "
           f"X at the edge {top.x_start:.4f} V, excursion {1e3 * top.excursion:.2f} mV, "
           f"halfway Q {level:.2f} mV and X {x_middle:.4f} V, DC Q "
-          f"{dc['plateau_mv']:.2f} mV and X {dc['x_plateau']:.4f} V")
+          f"{dc['plateau_mv']:.2f} mV and X {dc['x_plateau']:.4f} V, fully on MXU "
+          f"{1e6 * float(cell.current('foot_up', VDD, VDD)):.2f} uA and MAL "
+          f"{1e6 * float(cell.current('access', VDD, VDD)):.2f} uA (hand tables)")
     if measure == "level":
         assert dc["x_plateau"] == pytest.approx(x_middle, rel=PLATEAU)
         compare("plateau", case, dc["plateau_mv"], level, PLATEAU)
