@@ -519,7 +519,8 @@ The others belong to the evaluator and the search, which are not built yet.
 
 The half-select figures are compared with a second simulation and with
 hand estimates below. The figures are printed by ``pytest -s`` on the
-sources of f5dbacc, on the pair schematic with the seed sizing.
+sources of f5dbacc, and the currents of MXU and MAL on those of 11663a6, on
+the pair schematic with the seed sizing.
 
 .. list-table::
    :header-rows: 1
@@ -538,10 +539,12 @@ sources of f5dbacc, on the pair schematic with the seed sizing.
      - ``tests/test_halfsel_checks.py::test_plateau``
      - tt_25: 40.19 mV against 40.19 mV halfway and 40.19 mV excursion.
        sf_m40: 9.88 mV against 9.80 mV halfway. The sf_m40 excursion of
-       50.99 mV misses and is listed. There MXU carries about 3 uA
-       (hand tables) and cannot hold X against MAL, so X falls to
-       30 mV within about 0.4 ns, and the excursion is the peak that Q
-       reaches while X, still at the rail at the edge, drains into it.
+       50.99 mV misses and is listed. There the fully on MXU carries
+       3.18 uA against 25.49 uA for MAL (hand tables), so MXU cannot
+       hold X against MAL and X falls to 29.6 mV halfway through the
+       pulse. The excursion is the peak that Q reaches while X, still at
+       the rail at the edge, drains into it. At tt_25 MXU carries
+       63.88 uA and holds X at 0.867 V.
    * - Stored 1 opened onto a recharging X
      - The plain charge-sharing estimate (VDD - X at the edge)
        C_X / (C_Q + C_X), with C_Q 4.481 fF and C_X 3.694 fF from the
@@ -566,10 +569,9 @@ sources of f5dbacc, on the pair schematic with the seed sizing.
      - Aligned: 147.5 mV against 135.3 mV at 5.8 ns (X 2.2 mV at the
        edge, +9 %) and 19.2 mV against 27.0 mV at 6 ns (X 0.158 V,
        -29 %). The differences of excursions miss at both and are
-       listed. This limit was chosen after the figures were seen. A
-       fixed 1 uA limit gives 45.5 mV and 173.9 mV, and weighting each
-       step of X by MAL's share of the two currents gives 35.2 mV and
-       135.5 mV.
+       listed. This limit was chosen after the figures were seen. Other
+       limits were tried in runs that are not committed, and their
+       figures are not given here.
    * - Dip of a stored 1 at the falling column line
      - ``hand.half_select_dip`` (the WLA-edge coupling and the sharing,
        the larger of the two) against the fall of Q below its level at

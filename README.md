@@ -249,8 +249,10 @@ cycle 1, write 0, wide window), and those at sf_m40 and fs_85 135.7 mV and
 115.1 mV (sample 11 at both), so `half_select_disturb` and
 `half_select_skew` are missed and listed in `signoff/pending`. X of the
 recharging row was 0.887 V at the cycle 2 edge at sf_m40 and 0.851 V at
-its lowest (sf_m40 sample 8), and the stored 1 opened onto it moved by
-about 30 mV, as much as one opened onto an X at the rail.
+its lowest (sf_m40 sample 8). In `pytest -s` of
+`tests/test_halfsel_checks.py` on the sources of f5dbacc, the stored 1
+opened onto it at sf_m40 moved by 30.06 mV against 31.29 mV for one
+opened onto an X at the rail.
 
 The figures of the seed sizing at each corner and sample are in
 `runs/write_path/report.md`, generated from a sign-off run by
@@ -317,8 +319,8 @@ section 3.
 second simulation and with charge estimates on the pair schematic. The
 column half-select of a stored 0 with X at the rail is compared with a DC
 operating point of the pair (`benches/hand/plateau.sp`) at tt_25 and
-sf_m40. At sf_m40 MXU cannot hold X against MAL, so X falls to about
-30 mV, and the bench's excursion there is a peak before that fall rather
+sf_m40. At sf_m40 MXU cannot hold X against MAL, so X falls close to
+0 V, and the bench's excursion there is a peak before that fall rather
 than the DC level. A stored 1 opened onto a recharging X is compared with
 charge-sharing estimates at sf_m40, at the bench's own timing and with
 t_cyc shortened to 5.8 ns and 6 ns, so that X is low at the edge.
