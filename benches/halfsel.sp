@@ -78,36 +78,11 @@ VWLB0 wlb0 0 PULSE(0 {vdd*pol} {t0 + t_cyc + s_rise - tedge/2} {tedge} {tedge} {
 * ----------------------------------------------------------------------
 
 .control
-set num_threads=1
-set numdgt=7
-set wr_singlescale
-
-let vdd = @vdd[dc]
-set vdd = "$&vdd"
-
-* cycle k starts tedge before its earliest edge; the run ends where a
-* third cycle would start
-let first = bench_first
-let t_end = bench_first + 2*bench_t_cyc
-set first = "$&first"
-set t_end = "$&t_end"
-
-foreach pol 0 1
-  foreach narrow 0 1
-    alterparam pol = $pol
-    alterparam narrow = $narrow
-    reset
-    tran 5p $t_end 0 10p
-    wrdata halfsel_$pol$narrow v(wwl0) v(wwl1) v(wwl2) v(wla0) v(wlb0) v(wla1) v(wlb1) v(x0) v(x1) v(x2) v(q00) v(qb00) v(q01) v(qb01) v(q10) v(qb10) v(q11) v(qb11) v(q20) v(qb20) v(q21) v(qb21)
-    destroy all
-  end
-end
-
-echo "vdd $vdd" > halfsel_times.txt
-echo "first $first" >> halfsel_times.txt
-echo "cycle $&bench_t_cyc" >> halfsel_times.txt
-echo "res $&bench_t_res" >> halfsel_times.txt
-echo "end $t_end" >> halfsel_times.txt
+* ngspice lowercases the value of set, which breaks a project path with
+* capitals, so the paths are kept by setcs
+setcs bench_dir = "$ROOT/benches"
+setcs root = "$ROOT"
+source $bench_dir/halfsel.ngs
 .endc
 
 .end

@@ -79,35 +79,11 @@ VWWL_11   wwl_11    0 0
 * ----------------------------------------------------------------------
 
 .control
-set num_threads=1
-
-op
-
-* ngspice counts a source's current from its + node through the source,
-* so a rail source that delivers current reads negative and a grounded
-* line that takes current back reads positive.
-set first = 1
-foreach q0 0 1
-  foreach q1 0 1
-    set p = "$q0$q1"
-    let v_rail    = v(vdd_$p)
-    let v_q0      = v(q0_$p)
-    let v_qb0     = v(qb0_$p)
-    let v_q1      = v(q1_$p)
-    let v_qb1     = v(qb1_$p)
-    let delivered = -(i(vdd_$p) + i(vrbl0_$p) + i(vrbl1_$p) + i(vrwlb0_$p) + i(vrwlb1_$p))
-    let returned  = i(vss_$p) + i(vwla0_$p) + i(vwlb0_$p) + i(vwla1_$p) + i(vwlb1_$p) + i(vrwl_$p) + i(vwwl_$p)
-
-    * pattern vdd q0 qb0 q1 qb1 delivered returned
-    set line = "$p $&v_rail $&v_q0 $&v_qb0 $&v_q1 $&v_qb1 $&delivered $&returned"
-    if $first eq 1
-      echo $line > leak.txt
-      set first = 0
-    else
-      echo $line >> leak.txt
-    end
-  end
-end
+* ngspice lowercases the value of set, which breaks a project path with
+* capitals, so the paths are kept by setcs
+setcs bench_dir = "$ROOT/benches"
+setcs root = "$ROOT"
+source $bench_dir/leak.ngs
 .endc
 
 .end

@@ -87,118 +87,11 @@ XPRE  rbl  pchb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * ----------------------------------------------------------------------
 
 .control
-set num_threads=1
-set numdgt=6
-
-let vdd  = @vdd[dc]
-let half = vdd/2
-let done = 0.8*vdd
-set vdd  = "$&vdd"
-set half = "$&half"
-set done = "$&done"
-
-let t_settled = bench_t_rwlb - bench_tedge
-let t_quiet   = bench_t0 - bench_tedge/2
-let t_end     = bench_t0 + bench_t_read
-set t_settled = "$&t_settled"
-set t_quiet   = "$&t_quiet"
-set t_end     = "$&t_end"
-set step      = "$&bench_step"
-
-* meas prints its own result lines, which would read as figures, so they
-* go to /dev/null. A failed meas leaves its vector untouched, so each one
-* is preset to -1 and checked.
-
-* run 0: RWLB edge with a 0 stored, up to the RWL edge
-* run 1: reading a 0, run 2: reading a 1
-foreach run 0 1 2
-  if $run eq 0
-    set data = 0
-    set edge = 1
-    set t_stop = "$t_quiet"
-  else
-    let this = $run - 1
-    set data = "$&this"
-    set edge = 0
-    set t_stop = "$t_end"
-  end
-  alterparam data = $data
-  alterparam edge = $edge
-  reset
-  tran $step $t_stop 0 $step
-
-  * stored bits, settled before the first edge
-  let early = time le $t_settled
-  let sense = 2*$data - 1
-  let worst = vecmin(early*sense*(v(q0) - v(qb0)) + (1 - early)*1e3)
-  foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let held = vecmin(early*sense*(v(qb$row) - v(q$row)) + (1 - early)*1e3)
-    if held lt worst
-      let worst = held
-    end
-  end
-  if worst lt $done
-    echo "error: a stored bit is not settled before $t_settled s ($&worst V) in run $run"
-    quit 1
-  end
-
-  if $run eq 0
-    * dip of the selected QB at 1 as RWLB falls
-    let qb_held = -1
-    let qb_low  = -1
-    meas tran qb_held find v(qb0) at=$t_settled > /dev/null
-    meas tran qb_low min v(qb0) from=$t_settled to=$t_quiet > /dev/null
-    if qb_held lt 0 or qb_low lt 0
-      echo "error: no QB level around the RWLB edge"
-      quit 1
-    end
-    let read_disturb_mv = 1e3*(qb_held - qb_low)
-    set read_disturb_mv = "$&read_disturb_mv"
-  else
-    let t_rise = -1
-    meas tran t_rise when v(rwl)=$half rise=1 > /dev/null
-    if t_rise lt 0
-      echo "error: RWL never reaches $half V"
-      quit 1
-    end
-    let rbl_start = -1
-    meas tran rbl_start find v(rbl) at=$&t_rise > /dev/null
-    if rbl_start lt 0
-      echo "error: no RBL level at RWL 50 %"
-      quit 1
-    end
-
-    if $run eq 1
-      * reading a 0
-      let target = rbl_start - 0.1
-      let t_low  = -1
-      meas tran t_low when v(rbl)=$&target fall=1 from=$&t_rise > /dev/null
-      if t_low lt 0
-        echo "error: RBL stays above $&target V up to $t_end s"
-        quit 1
-      end
-      let t_droop = t_low - t_rise
-      let t_droop_ns = 1e9*t_droop
-      set t_droop = "$&t_droop"
-      set t_droop_ns = "$&t_droop_ns"
-    else
-      * reading a 1 against the leakage of the 15 rows that hold a 0
-      let t_then   = t_rise + $t_droop
-      let rbl_then = -1
-      meas tran rbl_then find v(rbl) at=$&t_then > /dev/null
-      if rbl_then lt 0
-        echo "error: no RBL level at $&t_then s"
-        quit 1
-      end
-      let read1_droop_mv = 1e3*(rbl_start - rbl_then)
-      set read1_droop_mv = "$&read1_droop_mv"
-    end
-  end
-end
-
-echo "t_droop_ns = $t_droop_ns"
-echo "read1_droop_mv = $read1_droop_mv"
-echo "read_disturb_mv = $read_disturb_mv"
+* ngspice lowercases the value of set, which breaks a project path with
+* capitals, so the paths are kept by setcs
+setcs bench_dir = "$ROOT/benches"
+setcs root = "$ROOT"
+source $bench_dir/rbl.ngs
 .endc
 
 .end

@@ -48,87 +48,11 @@ VF    rail_f 0 0
 * ----------------------------------------------------------------------
 
 .control
-set num_threads=1
-set numdgt=15
-
 * ngspice lowercases the value of set, which breaks a project path with
 * capitals, so the paths are kept by setcs
 setcs bench_dir = "$ROOT/benches"
 setcs root = "$ROOT"
-
-* Vectors belong to the plot of one analysis, so every value that
-* outlives a rail is kept in a variable.
-let value = bench_floor
-set floor = "$&value"
-shell rm -f retention*.txt rail_? low_gmin_rail_?
-echo "snm_ret $floor" > retention_floor.txt
-
-* The second pass repeats the search at gmin = 1e-16, to show how much
-* the femtoampere currents of the cold corners move the rail. ngspice
-* ignores an option set in a sourced script, and reset restores the
-* netlist's options, so gmin is set here after every reset.
-foreach pass 0 1
-  if $pass eq 0
-    set log = retention.txt
-    set prefix = rail_
-  else
-    set log = retention_low_gmin.txt
-    set prefix = low_gmin_rail_
-  end
-
-  * The full rail, 0.7 V, then a bisection below 0.7 V if that holds
-  * and above it if not. A cell that fails at the full rail has no
-  * retention rail, so it is not bisected and the post script voids
-  * the run. A pass that holds at every rail tried ends at the bottom,
-  * and its result only bounds the rail from above, so the post script
-  * then prints no move between the passes.
-  set index = 0
-  set top_holds = 1
-  repeat 10
-    if $index eq 0
-      let value = bench_top
-    else
-      if $index eq 1
-        let value = bench_check
-      else
-        let value = ($low + $high)/2
-      end
-    end
-    set rail = "$&value"
-
-    if $top_holds eq 1
-      alterparam rail = $rail
-      reset
-      if $pass eq 1
-        option gmin=1e-16
-      end
-      source $bench_dir/retention_rail.ngs
-
-      if $index eq 0
-        set top_holds = "$holds"
-      else
-        if $index eq 1
-          let value = bench_bottom
-          set low = "$&value"
-          set high = "$rail"
-          if $holds eq 0
-            set low = "$rail"
-            let value = bench_top
-            set high = "$&value"
-          end
-        else
-          if $holds eq 1
-            set high = "$rail"
-          else
-            set low = "$rail"
-          end
-        end
-      end
-      let value = $index + 1
-      set index = "$&value"
-    end
-  end
-end
+source $bench_dir/retention.ngs
 .endc
 
 .end

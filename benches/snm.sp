@@ -35,16 +35,11 @@ VF     vf     0 0
 * ----------------------------------------------------------------------
 
 .control
-set num_threads=1
-set numdgt=15
-
-let vdd  = @vdd[dc]
-let stop = vdd + 0.05
-dc vf -0.05 $&stop 5m
-
-* forced level, Q of the left instance, forced level, QB of the right one
-wrdata hold.txt v(ql_h) v(qbr_h)
-wrdata read.txt v(ql_r) v(qbr_r)
+* ngspice lowercases the value of set, which breaks a project path with
+* capitals, so the paths are kept by setcs
+setcs bench_dir = "$ROOT/benches"
+setcs root = "$ROOT"
+source $bench_dir/snm.ngs
 .endc
 
 .end

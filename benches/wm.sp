@@ -69,119 +69,11 @@ RQBF0 qbf  qb0 1e15
 * ----------------------------------------------------------------------
 
 .control
-set num_threads=1
-set numdgt=10
-
 * ngspice lowercases the value of set, which breaks a project path with
 * capitals, so the paths are kept by setcs
 setcs bench_dir = "$ROOT/benches"
-
-let vdd = @vdd[dc]
-set vdd = "$&vdd"
-let done = 0.8*vdd
-set done = "$&done"
-
-* decision times: WWL falls at t_fall, the latch is judged from t_check
-let t_fall    = bench_t0 + bench_t_wp
-let t_check   = t_fall + bench_t_res
-let t_end     = t_check + bench_t_cyc/2
-set t_fall    = "$&t_fall"
-set t_check   = "$&t_check"
-set t_end     = "$&t_end"
-set t_settled = "$&bench_settled"
-
-* ----------------------------------------------------------------------
-* Timed write, bisected on the WWL level
-* ----------------------------------------------------------------------
-
-* benches/wm_timed.ngs runs the four writes through the script named by
-* write_script, in whose place a test can put a stub
-setcs write_script = "$bench_dir/wm_write.ngs"
-source $bench_dir/wm_timed.ngs
-
-* ----------------------------------------------------------------------
-* Static flip level and N-curves of the stored 1
-* ----------------------------------------------------------------------
-
-* The static sweep steps WWL up from 0 V with the column line at the
-* rail. Each level is solved on its own from the old data (the
-* .nodeset), so the cell flips where the old state stops existing. A
-* sweep that goes on from the level below can land on the new data 5 mV
-* lower (sf_m40 sample 4, write 1), where a solve from the old data
-* still finds the cell short of it.
-* A point holds the new data at or above 0.8 VDD of newdiff, as in the
-* timed write, and the flip level is the lowest from which every higher
-* point does (atitune/wm.py). Near the fold a point may still be on the
-* middle point (sf_m40 sample 9 at 0.400 V), which is below the flip.
-* The N-curves force the node that holds the 1 through a 1 mohm probe,
-* up to 50 mV above the rail so that a stored 1 at the rail still shows
-* its crossing. Under the hsa compatibility mode a DC point costs about
-* 1.7 ms, so the N-curves cover only the 30 mV either side of the static
-* flip, which is wider than the 10 mV agreement they test.
-set step = 0.005
-let top = $vdd + 0.05
-set top = "$&top"
-let points = floor($vdd/$step + 0.5) + 1
-set points = "$&points"
-alterparam static = 1
-foreach pol 0 1
-  alterparam pol = $pol
-  reset
-
-  * one DC point per level, appended to the file after the first; short
-  * is the highest level short of the new data
-  set curve = "static_$pol"
-  set index = 0
-  set short = 0
-  repeat $points
-    let level = $index*$step
-    set level = "$&level"
-    if $index eq 0
-      unset appendwrite
-    else
-      set appendwrite
-    end
-    dc vwwl $level $level $step
-    wrdata $curve v(wwl) v(q0) v(qb0)
-    let newdiff = (1 - 2*$pol)*(v(qb0) - v(q0))
-    if newdiff lt $done
-      set short = "$level"
-    end
-    destroy all
-    let next = $index + 1
-    set index = "$&next"
-  end
-  unset appendwrite
-
-  * the N-curves span the flip level, or the top when the top is short
-  let first = $short + $step
-  if first gt $vdd
-    let first = $vdd
-  end
-  let low  = first - 0.03
-  let high = first + 0.03
-  if low lt 0
-    let low = 0
-  end
-  if high gt $vdd
-    let high = $vdd
-  end
-  set low  = "$&low"
-  set high = "$&high"
-
-  set curve = "ncurve_$pol"
-  if $pol eq 0
-    alter rqf0 = 1e-3
-    dc vqf 0 $top $step vwwl $low $high $step
-    wrdata $curve v(wwl) v(qf) i(vqf)
-    alter rqf0 = 1e15
-  else
-    alter rqbf0 = 1e-3
-    dc vqbf 0 $top $step vwwl $low $high $step
-    wrdata $curve v(wwl) v(qbf) i(vqbf)
-    alter rqbf0 = 1e15
-  end
-end
+setcs root = "$ROOT"
+source $bench_dir/wm.ngs
 .endc
 
 .end
