@@ -34,6 +34,19 @@ def _seed(args):
         print(f"atitune seed: the seed is predicted to miss {', '.join(failing)}")
 
 
+def _evaluate(args):
+    from atitune.evaluate import FULL, parse_samples, run
+
+    samples = [pair for text in args.samples for pair in parse_samples(text)]
+    corners = None
+    if args.corner:
+        corners = tuple(name for text in args.corner for name in text.split(","))
+    benches = tuple(name for text in args.bench for name in text.split(",")) if args.bench else FULL
+    count = run(args.candidates, args.out, args.folder, benches, corners, samples,
+                args.short, args.jobs)
+    print(f"atitune evaluate: {count} units run, table {args.out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atitune")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -68,6 +81,22 @@ def main(argv=None):
     seed.add_argument("--bounds", default=str(ROOT / "sizing/bounds.toml"))
     seed.add_argument("--out", default=str(ROOT / "sizing/pd12t.toml"))
     seed.set_defaults(run=_seed)
+
+    evaluate = commands.add_parser("evaluate", help="figures of candidate sizings at corners and samples")
+    evaluate.add_argument("--candidates", required=True, help="TOML file of [[candidate]] sizings")
+    evaluate.add_argument("--out", required=True, help="CSV table, resumed if it exists")
+    evaluate.add_argument("--folder", default=str(ROOT / "build/runs/evaluate"),
+                          help="run folders, one per worker")
+    evaluate.add_argument("--bench", action="append", default=[],
+                          help="benches, with commas (default every full bench)")
+    evaluate.add_argument("--corner", action="append", default=[],
+                          help="nominal corners, with commas (default all, or none with --samples)")
+    evaluate.add_argument("--samples", action="append", default=[],
+                          help="CORNER:FIRST-LAST mismatch seeds (repeatable)")
+    evaluate.add_argument("--short", action="store_true",
+                          help="the short forms of wm and retention")
+    evaluate.add_argument("--jobs", type=int, default=1)
+    evaluate.set_defaults(run=_evaluate)
 
     args = parser.parse_args(argv)
     if args.command == "netlist" and args.out is None:

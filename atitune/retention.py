@@ -141,3 +141,30 @@ def retention_figures(folder):
         print(f"retention: {'; '.join(reasons)}, so gmin_move_mv is not printed",
               file=sys.stderr)
     return figures
+
+
+# ----------------------------------------------------------------------
+# Short form
+# ----------------------------------------------------------------------
+
+# Rails of benches/retention_short.ngs, from the row's limit to the rail
+SHORT_RAILS = (0.5, 0.6, 0.7, 0.8, 0.9)
+
+
+def retention_short_figures(folder):
+    """Hold SNM at each rail of the short form, and the least of them less
+    snm_ret, whose sign is the retention row's decision at its limit."""
+    folder = Path(folder)
+    floor = read_keys(folder / "retention_floor.txt", ("snm_ret",))["snm_ret"]
+    rows = read_columns(folder / "retention_short.txt", 2)
+    rails = [rail for _, rail in rows]
+    if [count for count, _ in rows] != list(range(len(rows))) or len(rails) != len(SHORT_RAILS) \
+            or any(abs(rail - want) > 1e-9 for rail, want in zip(rails, SHORT_RAILS)):
+        raise PostError(f"retention_short.txt: rails {rails}, expected {list(SHORT_RAILS)}")
+
+    figures = {}
+    for index, rail in enumerate(rails):
+        margin = rotated_axis(read_butterfly(folder / f"short_rail_{index}"))
+        figures[f"hold_snm_{round(1000 * rail)}mv"] = margin.snm
+    figures["retention_decision"] = min(figures.values()) - floor
+    return figures

@@ -106,6 +106,12 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{name}: not valid TOML ({error})") from None
 
+    return check(table, name)
+
+
+def check(table, name):
+    """Sizing of every group from a table of group tables, as in a
+    sizing file. name is given in the errors."""
     for group in table:
         if group not in GROUPS:
             raise SizingError(f"{name}: unknown group {group}, "
