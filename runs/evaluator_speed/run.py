@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import json
 import random
 import shutil
 import subprocess
@@ -182,29 +183,42 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--work", default=str(ROOT / "build/runs/evaluator_speed"))
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report from the stages of the last run")
     args = parser.parse_args()
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
-    candidates = write_candidates()
+    saved = work / "stages.json"
 
-    start = time.perf_counter()
-    signoff, per_candidate = stage_signoff(candidates, work, args.jobs)
-    wall_a = time.perf_counter() - start
-    wall_b, units_b = stage_evaluate(candidates, work, args.jobs, short=False)
-    print(f"evaluate full: {wall_b:.0f} s", flush=True)
-    wall_c, units_c = stage_evaluate(candidates, work, args.jobs, short=True)
-    print(f"evaluate short: {wall_c:.0f} s", flush=True)
+    if not args.report_only:
+        candidates = write_candidates()
+        start = time.perf_counter()
+        signoff, per_candidate = stage_signoff(candidates, work, args.jobs)
+        wall_a = time.perf_counter() - start
+        with open(work / "signoff_values.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(("candidate", "bench", "corner", "seed", "figure", "value"))
+            for key, value in sorted(signoff.items()):
+                writer.writerow((*key, f"{value:.9g}"))
+        wall_b, units_b = stage_evaluate(candidates, work, args.jobs, short=False)
+        print(f"evaluate full: {wall_b:.0f} s", flush=True)
+        wall_c, units_c = stage_evaluate(candidates, work, args.jobs, short=True)
+        print(f"evaluate short: {wall_c:.0f} s", flush=True)
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True).stdout.strip()
+        saved.write_text(json.dumps({"jobs": args.jobs, "commit": commit, "wall_a": wall_a,
+                                     "per_candidate": per_candidate, "full": [wall_b, units_b],
+                                     "short": [wall_c, units_c]}))
 
-    with open(work / "signoff_values.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(("candidate", "bench", "corner", "seed", "figure", "value"))
-        for key, value in sorted(signoff.items()):
-            writer.writerow((*key, f"{value:.9g}"))
-
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True).stdout.strip()
-    report(args.jobs, commit, candidates, wall_a, per_candidate, (wall_b, units_b),
-           (wall_c, units_c), work, signoff)
+    stages = json.loads(saved.read_text())
+    candidates = evaluate.load_candidates(CANDIDATES)
+    signoff = {}
+    with open(work / "signoff_values.csv") as handle:
+        for row in csv.DictReader(handle):
+            signoff[(row["candidate"], row["bench"], row["corner"], int(row["seed"]),
+                     row["figure"])] = float(row["value"])
+    report(stages["jobs"], stages["commit"], candidates, stages["wall_a"],
+           stages["per_candidate"], stages["full"], stages["short"], work, signoff)
 
 
 def report(jobs, commit, candidates, wall_a, per_candidate, full, short, work, signoff):
