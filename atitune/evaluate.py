@@ -246,11 +246,34 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
+def library_section(name, path=LIBRARY):
+    """The lines of one section of the combined library, with whole paths.
+    ngspice reads every section of the file for a .lib line (6.4 s on this
+    machine, against 0.2 s for the section's own lines), so the section is
+    written out instead."""
+    path = Path(path)
+    match = re.search(rf"(?ms)^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl\b", path.read_text())
+    if not match:
+        raise EvaluateError(f"{path}: no section {name}")
+    lines = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".include":
+            lines.append(f".include {path.parent / words[1].strip(chr(34) + chr(39))}")
+        elif words[0].lower() == ".lib":
+            lines += library_section(words[2], path.parent / words[1].strip(chr(34) + chr(39)))
+        else:
+            lines.append(line)
+    return lines
+
+
 def deck_of(bench, corner, seed, folder):
     """Title, library section, options and sizes of a session, then the
     bench's deck without its control block."""
     lines = [f"atitune evaluate session of {bench}",
-             f".lib {LIBRARY} {section(corner, seed)}",
+             *library_section(section(corner, seed)),
              f".option {spice_options()}",
              f".param bench_temp = {DECK_TEMP}",
              ".temp {bench_temp}",
