@@ -179,7 +179,11 @@ def load_candidates(path):
             raise EvaluateError(f"{shown}: candidate {index + 1} has no valid name")
         if name in (known.name for known in candidates):
             raise EvaluateError(f"{shown}: candidate {name} is given twice")
-        candidates.append(candidate(name, sizes.check(entry, f"{shown}: candidate {name}")))
+        try:
+            sizing = sizes.check(entry, f"{shown}: candidate {name}")
+        except sizes.SizingError as error:
+            raise EvaluateError(str(error)) from None
+        candidates.append(candidate(name, sizing))
     return candidates
 
 
@@ -313,7 +317,11 @@ class Session:
                               f'setcs root = "{ROOT}"',
                               f"set write_limit = {write_limit}"])
         self.parse_seconds = time.perf_counter() - start
-        self.load_errors = [line for line in lines if ERROR.search(line)]
+        try:
+            read_output(lines, ())
+            self.load_errors = ""
+        except EvaluateError as error:
+            self.load_errors = str(error)
 
     def command(self, lines):
         """Send lines and return the output up to the marker that follows
@@ -371,9 +379,13 @@ def unit_commands(unit):
 def read_output(lines, required):
     """Figures of a unit's output, or an EvaluateError with the first
     error line."""
-    for line in lines:
+    for index, line in enumerate(lines):
         if ERROR.search(line):
-            raise EvaluateError(line.strip()[:200])
+            # a parse error is followed by the netlist line and then the cause
+            following = [text.strip() for text in lines[index + 1:index + 3] if text.strip()]
+            if line.strip().startswith("Error on line") and len(following) > 1:
+                following = following[1:]
+            raise EvaluateError(" ".join([line.strip()] + following[:1])[:300])
     figures = {}
     for line in lines:
         match = FIGURE.match(line.strip())
@@ -426,7 +438,7 @@ class Worker:
         parse = session.parse_seconds if fresh else 0.0
         if session.load_errors:
             self.drop(unit)
-            return Result("failed", {}, session.load_errors[0].strip()[:200], parse)
+            return Result("failed", {}, session.load_errors, parse)
 
         session.clean()
         start = time.perf_counter()
@@ -471,19 +483,29 @@ def table_rows(unit, key, result):
             for name, value in result.figures.items()]
 
 
-def finished_keys(path):
-    """Keys of the units that a table already holds. A last line cut
-    short by a killed run is dropped, and its unit runs again."""
-    path = Path(path)
-    if not path.exists():
+def finished_keys(table, times):
+    """Keys of the units that a table already holds in full. A unit is
+    finished once its time row follows its rows, so the rows of a unit cut
+    short by a killed run are removed and the unit runs again."""
+    table, times = Path(table), Path(times)
+    if not table.exists() or not table.read_text():
         return set()
-    text = path.read_text()
-    if text and not text.endswith("\n"):
-        text = text[:text.rfind("\n") + 1]
-        path.write_text(text)
-    if not text:
-        return set()
-    return {row["key"] for row in read_table(path)}
+    timed = set()
+    if times.exists():
+        lines = times.read_text().splitlines(keepends=True)
+        if lines and not lines[-1].endswith("\n"):
+            lines = lines[:-1]
+        timed = {row["key"] for row in csv.DictReader(lines) if row.get("key")}
+
+    text = table.read_text()
+    lines = text.splitlines(keepends=True)
+    if lines and not lines[-1].endswith("\n"):
+        lines = lines[:-1]
+    header, rows = lines[0], lines[1:]
+    kept = header + "".join(line for line in rows if line.split(",", 1)[0] in timed)
+    if kept != text:
+        table.write_text(kept)
+    return {row["key"] for row in read_table(table)}
 
 
 def read_table(path):
@@ -550,15 +572,20 @@ def evaluate(units, table, folder, jobs=1, write_limit=None, progress=True):
     table, folder = Path(table), Path(folder)
     table.parent.mkdir(parents=True, exist_ok=True)
     digests = {bench: scripts_digest(bench) for bench in {unit.bench for unit in units}}
-    done = finished_keys(table)
-    todo = [unit for unit in units if unit.key(digests) not in done]
-    if len({unit.key(digests) for unit in todo}) != len(todo):
-        raise EvaluateError("a unit is given twice")
+    times = table.with_suffix(".times.csv")
+    done = finished_keys(table, times)
+
+    # candidates of equal sizes run once, and each gets the rows
+    alike = {}
+    for unit in units:
+        key = unit.key(digests)
+        if key not in done:
+            alike.setdefault(key, []).append(unit)
+    todo = [group[0] for group in alike.values()]
     if not todo:
         return 0
 
     new = not table.exists() or table.stat().st_size == 0
-    times = table.with_suffix(".times.csv")
     new_times = not times.exists() or times.stat().st_size == 0
     meter = Progress(len(todo)) if progress else None
     with open(table, "a", newline="") as out, open(times, "a", newline="") as clock:
@@ -571,7 +598,8 @@ def evaluate(units, table, folder, jobs=1, write_limit=None, progress=True):
 
         def record(index, unit, result):
             key = unit.key(digests)
-            writer.writerows(table_rows(unit, key, result))
+            for one in alike[key]:
+                writer.writerows(table_rows(one, key, result))
             out.flush()
             timer.writerow({"key": key, "worker": index, "parse_s": f"{result.parse_seconds:.3f}",
                             "run_s": f"{result.run_seconds:.3f}", "post_s": f"{result.post_seconds:.3f}"})
