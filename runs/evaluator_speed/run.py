@@ -191,6 +191,8 @@ def main():
     saved = work / "stages.json"
 
     if not args.report_only:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True).stdout.strip()
         candidates = write_candidates()
         start = time.perf_counter()
         signoff, per_candidate = stage_signoff(candidates, work, args.jobs)
@@ -204,8 +206,6 @@ def main():
         print(f"evaluate full: {wall_b:.0f} s", flush=True)
         wall_c, units_c = stage_evaluate(candidates, work, args.jobs, short=True)
         print(f"evaluate short: {wall_c:.0f} s", flush=True)
-        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True).stdout.strip()
         saved.write_text(json.dumps({"jobs": args.jobs, "commit": commit, "wall_a": wall_a,
                                      "per_candidate": per_candidate, "full": [wall_b, units_b],
                                      "short": [wall_c, units_c]}))

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ======================================================================
+# run.py   evaluator figures against signoff sim on the schematic
+# ======================================================================
+
+import argparse
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from atitune import evaluate, netlist, sizing  # noqa: E402
+
+FIXTURE = ROOT / "tests/fixtures/evaluator_check/signoff_values.csv"
+SIZINGS = {"seed": ROOT / "sizing/pd12t.toml", "write_probe": ROOT / "runs/write_probe/pd12t.toml"}
+CORNERS = ("tt_25", "sf_m40", "ff_85")
+SAMPLE  = 1
+
+# signoff sim takes its cells from the [[cell]] schematics. The second
+# form points them at the netlists with sizes as parameters, which the
+# evaluator alters.
+FORMS = {"literal": {},
+         "params": {"build/cells/pd12t.spice": "build/cells/pd12t_params.spice",
+                    "build/cells/pd12t_pair.spice": "build/cells/pd12t_pair_params.spice"}}
+
+# Agreement of a figure: 0.5 % of signoff's value, or 1 mV for a figure
+# in V or mV. Flags and counts must be equal.
+RELATIVE = 0.005
+EXACT = ("fails_at_vdd", "flips", "monostable", "victim_cycles", "worst_")
+
+
+def tolerance(figure, value):
+    if any(mark in figure for mark in EXACT):
+        return 0.0
+    absolute = 1.0 if figure.endswith("_mv") else 0.0 if figure.endswith(("_ns", "_na")) else 1e-3
+    return max(RELATIVE * abs(value), absolute)
+
+
+def agrees(figure, reference, value):
+    return abs(value - reference) <= tolerance(figure, reference) + 1e-12
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def figures_of(folder):
+    values = {}
+    for log in sorted(Path(folder).glob("spec/*/*/run.log")):
+        bench, point = log.parent.parent.name, log.parent.name
+        corner, _, seed = point.partition("_sample_")
+        text = log.read_text()
+        post = log.parent / "post.log"
+        if post.exists():
+            text += post.read_text()
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                try:
+                    values[(bench, corner, int(seed or 0), words[0])] = float(words[2])
+                except ValueError:
+                    pass
+    return values
+
+
+def signoff_values(work, jobs):
+    """signoff sim of every bench for each sizing and netlist form."""
+    rows = []
+    for name, path in SIZINGS.items():
+        tree = work / f"tree_{name}"
+        subprocess.run(["rm", "-rf", str(tree)], check=True)
+        tree.mkdir(parents=True)
+        archive = subprocess.run(["git", "-C", str(ROOT), "archive", "HEAD"], check=True,
+                                 capture_output=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
+        (tree / "sizing/pd12t.toml").write_text(path.read_text())
+        subprocess.run(["make", "-s", *[f"build/cells/{cell}.spice" for cell in
+                        ("pd12t", "pd12t_pair", "pd12t_params", "pd12t_pair_params")],
+                        f"PYTHON={ROOT}/.venv/bin/python"], cwd=tree, check=True,
+                       stdout=subprocess.DEVNULL)
+        for form, swaps in FORMS.items():
+            config = "signoff/pd12t.toml"
+            if swaps:
+                text = (tree / config).read_text()
+                for old, new in swaps.items():
+                    text = text.replace(f'schematic  = "{old}"', f'schematic  = "{new}"')
+                config = "build/pd12t_params.toml"
+                (tree / config).write_text(text)
+            out = work / f"signoff_{name}_{form}"
+            # signoff sim exits non-zero on a missed row, so only its figures count
+            subprocess.run(["signoff", "sim", config, *evaluate.FULL, "--schematic",
+                            "--corner", ",".join(CORNERS), "--samples", str(SAMPLE),
+                            "-j", str(jobs), "--out", str(out)], cwd=tree,
+                           stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+            for (bench, corner, seed, figure), value in sorted(figures_of(out).items()):
+                rows.append({"sizing": name, "netlist": form, "bench": bench, "corner": corner,
+                             "seed": seed, "figure": figure, "value": f"{value:.9g}"})
+    return rows
+
+
+def evaluator_values(work, jobs):
+    candidates = [evaluate.candidate(name, sizing.load(path)) for name, path in SIZINGS.items()]
+    units = evaluate.units_of(candidates, evaluate.FULL, CORNERS,
+                              [(corner, SAMPLE) for corner in CORNERS])
+    table = work / "evaluate.csv"
+    for path in (table, table.with_suffix(".times.csv")):
+        path.unlink(missing_ok=True)
+    evaluate.evaluate(units, table, work / "evaluate", jobs)
+    return {(row["candidate"], row["bench"], row["corner"], row["seed"], row["figure"]): row["value"]
+            for row in evaluate.read_table(table) if row["status"] == "ok"}, \
+        [row for row in evaluate.read_table(table) if row["status"] == "failed"]
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def compare(reference, values):
+    """(points, agreeing, misses, absent) of each netlist form and kind."""
+    summary = {}
+    for row in reference:
+        kind = "nominal" if int(row["seed"]) == 0 else f"sample {SAMPLE}"
+        entry = summary.setdefault((row["netlist"], kind), [0, 0, [], 0])
+        key = (row["sizing"], row["bench"], row["corner"], int(row["seed"]), row["figure"])
+        value = values.get(key)
+        if value is None:
+            entry[3] += 1
+            continue
+        entry[0] += 1
+        if agrees(row["figure"], float(row["value"]), value):
+            entry[1] += 1
+        else:
+            entry[2].append((abs(value - float(row["value"])), key, float(row["value"]), value))
+    return summary
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--work", default=str(ROOT / "build/runs/evaluator_check"))
+    args = parser.parse_args()
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True).stdout.strip()
+
+    reference = signoff_values(work, args.jobs)
+    FIXTURE.parent.mkdir(parents=True, exist_ok=True)
+    with open(FIXTURE, "w", newline="") as handle:
+        handle.write(f"# written by runs/evaluator_check/run.py from signoff sim on {commit}\n")
+        writer = csv.DictWriter(handle, ("sizing", "netlist", "bench", "corner", "seed",
+                                         "figure", "value"))
+        writer.writeheader()
+        writer.writerows(reference)
+
+    values, failed = evaluator_values(work, args.jobs)
+    summary = compare(reference, values)
+    lines = [
+        "<!-- generated by runs/evaluator_check/run.py, do not edit -->",
+        "",
+        "# Evaluator against signoff sim",
+        "",
+        f"One run of runs/evaluator_check/run.py on commit {commit}. Every figure that",
+        f"`signoff sim --schematic` prints for the benches {', '.join(evaluate.FULL)} at",
+        f"{', '.join(CORNERS)}, nominal and sample {SAMPLE}, for the sizings",
+        f"{' and '.join(SIZINGS)}, is compared with the figure of `atitune evaluate` for the",
+        "same sizing, corner and seed. signoff sim ran twice, on the committed netlists with",
+        "numbers for sizes (literal) and with its [[cell]] schematics pointed at the netlists",
+        "whose sizes are parameters (params), which the evaluator alters. Figures agree within",
+        "0.5 % or 1 mV (V and mV figures); flags and counts must be equal. signoff's values are",
+        "tests/fixtures/evaluator_check/signoff_values.csv.",
+        "",
+        "The comparison is given below.",
+        "",
+        "| signoff netlist | Point | Figures | Agree | Worst difference | Not printed by the evaluator |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (form, kind), (points, agree, misses, absent) in sorted(summary.items()):
+        worst = max(misses, default=None)
+        text = "" if worst is None else (f"{worst[1][4]} ({worst[1][0]}, {worst[1][1]}, "
+                                         f"{worst[1][2]}): {worst[2]:g} against {worst[3]:g}")
+        lines.append(f"| {form} | {kind} | {points} | {agree} | {text} | {absent} |")
+    lines += ["", f"Evaluator units that failed: {len(failed)}."]
+    for row in failed:
+        lines.append(f"- {row['candidate']} {row['bench']} {row['corner']} seed {row['seed']}: "
+                     f"{row['message']}")
+    (HERE / "report.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
