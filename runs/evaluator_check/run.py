@@ -92,11 +92,14 @@ def signoff_values(work, jobs):
                 (tree / config).write_text(text)
             out = work / f"signoff_{name}_{form}"
             # signoff sim exits non-zero on a missed row, so only its figures count
+            # signoff sim draws at least two samples, and the first is compared
             subprocess.run(["signoff", "sim", config, *evaluate.FULL, "--schematic",
-                            "--corner", ",".join(CORNERS), "--samples", str(SAMPLE),
+                            "--corner", ",".join(CORNERS), "--samples", str(max(SAMPLE, 2)),
                             "-j", str(jobs), "--out", str(out)], cwd=tree,
                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
             for (bench, corner, seed, figure), value in sorted(figures_of(out).items()):
+                if seed not in (0, SAMPLE):
+                    continue
                 rows.append({"sizing": name, "netlist": form, "bench": bench, "corner": corner,
                              "seed": seed, "figure": figure, "value": f"{value:.9g}"})
     return rows
