@@ -535,6 +535,32 @@ def read_table(path):
 
 
 # ----------------------------------------------------------------------
+# Agreement with signoff sim
+# ----------------------------------------------------------------------
+
+# A figure agrees within 0.5 % of the reference, or 1 mV for a figure in
+# V or mV. Flags, counts and the names of a worst case must be equal.
+RELATIVE = 0.005
+EXACT = ("fails_at_vdd", "flips", "monostable", "victim_cycles", "worst_")
+
+
+def tolerance(figure, reference):
+    if any(mark in figure for mark in EXACT):
+        return 0.0
+    if figure.endswith("_mv"):
+        absolute = 1.0
+    elif figure.endswith(("_ns", "_na")):
+        absolute = 0.0
+    else:
+        absolute = 1e-3
+    return max(RELATIVE * abs(reference), absolute)
+
+
+def agrees(figure, reference, value):
+    return abs(value - reference) <= tolerance(figure, reference) * (1 + 1e-9)
+
+
+# ----------------------------------------------------------------------
 # Pool
 # ----------------------------------------------------------------------
 

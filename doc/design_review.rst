@@ -466,7 +466,8 @@ it. No limit was changed.
 
 The findings S1 to S5 are those of "Design review of the atitune plan",
 section 3. The half-select bench (issue 14, "Half-select bench") holds S2.
-The others belong to the evaluator and the search, which are not built yet.
+The evaluator (issue 15, "Search evaluator") holds S1, S3 and S4. S5
+belongs to the search, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -479,9 +480,18 @@ The others belong to the evaluator and the search, which are not built yet.
    * - S1
      - The write short form printed the signed Q - QB at t_res and passed
        a write that the locked row prints as 0 V.
-     - The short form prints the resolved decision as a continuous value
-       at VDD and at the highest grid level at or below VDD - 0.150 V.
-     - Not built yet (``atitune:search``).
+     - ``benches/wm_short.ngs`` prints the decision of ``resolved.ngs``
+       as a continuous value, the least Q - QB in the new data's sense
+       from t_res to t_res + t_cyc/2 less 0.8 VDD, for each of the four
+       writes at VDD and at the highest grid level at or below VDD less
+       the limit (0.7453 V).
+     - ``tests/test_short_forms.py``: the write probe at ss_m40 writes at
+       0.7523 V but not at 0.7453 V, so the full bench prints 0.1477 V
+       and the short form fails, and one of its writes at 0.7453 V is
+       above 0 V in Q - QB at t_res but short of 0.8 VDD until after
+       t_res. With the limit level one grid step higher the short form
+       passes. The seed agrees at tt_25 (both pass) and at sf_m40 (both
+       fail at VDD).
    * - S2
      - The drafted sequence made the cell written one cycle earlier the
        column victim, whose own write was still resolving, and never
@@ -503,14 +513,23 @@ The others belong to the evaluator and the search, which are not built yet.
    * - S3
      - One ngspice process per corner, seed and bench parses the library
        100 to 300 times a generation.
-     - Processes kept per worker, samples drawn by setseed and reset.
-     - Not built yet (``atitune:search``).
+     - ``atitune/evaluate.py`` keeps one ngspice process per worker,
+       bench, library section and model set. Candidates are applied by
+       alterparam, samples by setseed before every reset
+       (``benches/reset.ngs``).
+     - ``tests/test_evaluate.py``: a candidate evaluated after another
+       candidate and sample in the same processes equals the same
+       candidate alone in new ones. ``runs/evaluator_speed/report.md``
+       measures the stages with the sampled one.
    * - S4
      - Keeping only each row's worst corner drops a corner that fails by
        another mechanism.
-     - The reduction keeps every corner that failed or came within a
-       guard, and the worst.
-     - Not built yet (``atitune:fault:best_corner_as_worst``).
+     - ``atitune/corners.py`` keeps for each row every corner that
+       failed or came within 20 % of its limit in any full evaluation,
+       and the worst corner of each.
+     - ``tests/test_reduction.py``: with the seed's write (0 V at ss_m40
+       and sf_m40, 0.120 V at fs_m40) all three corners are kept. The
+       fault ``best_corner_as_worst`` makes the test fail.
    * - S5
      - A 3-sigma band on a lognormal droop time admits winners that fail
        sign-off's samples.

@@ -37,6 +37,7 @@ It is read by the netlist template and by the layout generator.
 | Netlist | `templates/pd12t.spice.j2`, `atitune/netlist.py` | `cells/pd12t.spice` (committed), `build/cells/pd12t_params.spice` |
 | Pair netlist | `templates/pd12t_pair.spice.j2`, `atitune/netlist.py` | `cells/pd12t_pair.spice` (committed), `build/cells/pd12t_pair_params.spice` |
 | Layout | `atitune/layout/tech.py`, `atitune/layout/pd12t.py` | `build/gds/pd12t.gds` |
+| Evaluator | `atitune/evaluate.py`, `atitune/corners.py` (`atitune evaluate`) | A CSV table of figures (section 5) |
 | Sign-off | `signoff/pd12t.toml` | `build/signoff/pd12t/report.json` |
 
 After a change of sizing or template, `make cells` renders the committed
@@ -69,7 +70,10 @@ rows are judged on the schematic (items `ROW/schematic`) and their main
 items are listed in `signoff/pending`. A post script, `python3 -m
 atitune.post BENCH`, reads the files that a run leaves and prints the
 derived figures. A missing or garbled file, an unsettled state or a failed
-check makes it exit non-zero, which voids the run.
+check makes it exit non-zero, which voids the run. The runs of each deck
+are a control script of the same name (`benches/snm.ngs` for `snm.sp`),
+which the deck sources, so that the evaluator of section 5 runs the same
+script. Each reset in a script goes through `benches/reset.ngs`.
 
 The benches, their figures and the rows that judge them are listed below.
 
@@ -349,9 +353,103 @@ data at its own butterfly lobe of `benches/snm.sp` less 5 mV and lose it
 at the lobe plus 5 mV, at tt_25 and fs_85, and again at tt_25 on a copy
 with MNL three times wider, whose two lobes differ.
 
-## 5. Faults
+## 5. Evaluator
 
-Seven faults in `tests/faults/` are planted by sign-off in a copy of the
+`atitune evaluate` runs the benches for many sizings, corners and mismatch
+samples, for the search. Its input is a TOML file of `[[candidate]]` tables,
+each with a `name` and the eight device groups of a sizing file. Every
+figure is appended to one CSV table, and a progress line goes to standard
+error.
+
+```sh
+atitune evaluate --candidates runs/evaluator_speed/candidates.toml \
+    --out build/runs/table.csv --corner tt_25,sf_m40 --samples sf_m40:1-20 --jobs 6
+```
+
+The benches are `wm`, `leak`, `snm`, `retention`, `halfsel` and `rbl`, or
+with `--short` the short forms `wm_short` and `retention_short` in place of
+`wm` and `retention`. The columns of the table are listed below.
+
+| Column | Content |
+|---|---|
+| `key` | Digest of the candidate's sizes and models, the bench, corner and seed, and the bench's deck, control scripts and post code |
+| `candidate`, `bench`, `corner`, `seed` | The unit of work; seed 0 is the nominal run |
+| `status` | `ok`, or `failed` for a unit without figures |
+| `figure`, `value` | One figure a row, as the bench and its post script print it |
+| `message` | The ngspice error or post error of a failed unit |
+
+### 5.1 Workers
+
+`--jobs` workers run the units, each in its own folder under `--folder`
+(`build/runs/evaluate/worker_N`). A worker keeps one ngspice process in
+pipe mode for each bench, library section and set of device models, with
+`set num_threads=1`. Its deck is the bench's deck without the control
+block, after the lines of one section of the combined library (`tt`, or
+`tt_mm` for a sample) and the netlists `pd12t_params.spice` and
+`pd12t_pair_params.spice`, whose sizes are parameters. The section is
+written out because ngspice reads every section of the file for a `.lib`
+line. An idle worker takes the next unit of a process that it holds, or
+else of the process with the most units left.
+
+A unit sets `sample_seed` (or unsets it for a nominal run), alters every W
+and L of both cells and the deck's temperature parameter, and sources
+`benches/reset.ngs` and then the bench's control script. The temperature is
+a parameter of `.temp`, because a reset restores the deck's options and
+the benches reset many times. `reset.ngs` calls `setseed` before every
+reset, because a reset draws the mismatch again. The post code of the bench
+runs in the worker on the files of its folder, which is emptied before each
+unit.
+
+A unit fails when ngspice prints an error, exits, or leaves out a figure
+that the bench must print, or when its post code fails. It gets one row
+with status `failed` and the message, and the worker starts a new process
+for the rest of its work. Units of equal sizes run once and each candidate
+gets the rows. A killed run resumes on the same table: a unit counts as
+done once its row in `TABLE.times.csv` follows its figures, and only the
+other units run.
+
+### 5.2 Short forms
+
+The short forms decide the write and retention rows at their limits, where
+the full benches spend most of their time on a figure that the search needs
+only at the limit. The sign of each decision is the row's decision.
+
+| Bench | Runs | Figures |
+|---|---|---|
+| `wm_short` (`benches/wm_short.ngs` on `wm.sp`) | The four timed writes of `wm_timed.ngs` at VDD and at the highest level of the bisection grid (VDD/128) at or below VDD less the `write_margin` limit, 106 x 0.9/128 = 0.7453 V | `write_decision_` with the level (`vdd` or `limit`), polarity and window (`write_decision_limit01`), the least Q - QB in the new data's sense from t_res to t_res + t_cyc/2 less 0.8 VDD; `write_decision`, the least of the eight; `write_decision_vdd`, the least at VDD; `t_resolve_ns_*`; `newdiff_at_t_res_*`; `write_level_limit` |
+| `retention_short` (`benches/retention_short.ngs` on `retention.sp`) | Hold butterflies at rails of 0.5 to 0.9 V in 0.1 V steps | `hold_snm_500mv` to `hold_snm_900mv`; `retention_decision`, the least of them less snm_ret |
+
+The full retention bench bisects its rail on a grid of 0.6 V/256 from
+0.1 V, whose rails nearest the limit are 0.4984 and 0.5008 V. A cell whose
+hold SNM reaches snm_ret between them prints 0.5008 V and fails the row,
+while the short form holds at 0.5 V. `tests/test_short_forms.py` lists that
+case (sample 7 of a minimum cell at fs_85) as a known miss.
+
+### 5.3 Corner reduction
+
+`atitune/corners.py` chooses the corners at which the search screens a
+candidate. The rows that hold at every corner without mismatch
+(`hold_snm_corners`, `write_margin_corners`, `retention_corners`,
+`half_select_disturb_corners` and `half_select_flips_corners`) each keep
+every corner at which a full evaluation so far failed, or came within 20 %
+of the limit of failing, and the worst corner of each full evaluation (the
+lowest value of a min row, the highest of a max row). A failed unit keeps
+its corner. Before the first full evaluation, and for benches without such
+a row, the screen uses the start corners of the table below. The search
+refreshes the set after every generation and checks its finalists at every
+corner.
+
+| Bench | Start corners |
+|---|---|
+| wm | ss_m40, sf_m40, fs_m40 |
+| snm, retention | fs_85 |
+| halfsel | sf_m40 |
+| rbl | ss_m40 |
+| leak | ff_85 |
+
+## 6. Faults
+
+Eight faults in `tests/faults/` are planted by sign-off in a copy of the
 project. Each must make one check or test fail.
 
 | Fault | Planted in | Caught by |
@@ -363,3 +461,4 @@ project. Each must make one check or test fail.
 | rwl_rwlb_swap | RWL and RWLB exchanged on the `.subckt` line | LVS port order |
 | md_min_w_4l | MD at 0.42 um wide and 0.6 um long in the sizing | `spec:write_margin` at tt_25 |
 | snm_larger_lobe | `Margin.snm` of `atitune/snm.py` takes the larger lobe | `tests/test_snm.py` (the fault's command) |
+| best_corner_as_worst | `worst_corners` of `atitune/corners.py` keeps the best corner of a row | `tests/test_reduction.py` (the fault's command) |
