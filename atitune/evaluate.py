@@ -7,6 +7,7 @@ import hashlib
 import inspect
 import json
 import multiprocessing
+import queue
 import re
 import subprocess
 import sys
@@ -571,7 +572,12 @@ def _serve(index, folder, write_limit, tasks, results):
             unit = tasks.get()
             if unit is None:
                 break
-            results.put((index, unit, worker.run(unit)))
+            try:
+                result = worker.run(unit)
+            except Exception as error:  # noqa: BLE001, passed on to the caller
+                results.put((index, unit, f"{type(error).__name__}: {error}"))
+                break
+            results.put((index, unit, result))
     finally:
         worker.close()
 
@@ -655,11 +661,11 @@ def _pool(todo, folder, jobs, write_limit, record):
     results = context.Queue()
     queues, workers, held = [], [], []
     for index in range(jobs):
-        queue = context.Queue()
+        tasks = context.Queue()
         process = context.Process(target=_serve, args=(index, folder / f"worker_{index}",
-                                                       write_limit, queue, results))
+                                                       write_limit, tasks, results))
         process.start()
-        queues.append(queue)
+        queues.append(tasks)
         workers.append(process)
         held.append(set())
 
@@ -679,7 +685,19 @@ def _pool(todo, folder, jobs, write_limit, record):
     busy = sum(give(index) for index in range(jobs))
     try:
         while busy:
-            index, unit, result = results.get()
+            # a worker that dies without a word must not leave the pool waiting
+            try:
+                index, unit, result = results.get(timeout=5)
+            except queue.Empty:
+                dead = [index for index, process in enumerate(workers)
+                        if not process.is_alive() and process.exitcode != 0]
+                if dead:
+                    raise EvaluateError(f"worker {dead[0]} exited with code "
+                                        f"{workers[dead[0]].exitcode}") from None
+                continue
+            if isinstance(result, str):
+                raise EvaluateError(f"worker {index} failed on {unit.candidate.name} "
+                                    f"{unit.bench} {unit.corner} seed {unit.seed}: {result}")
             record(index, unit, result)
             busy -= 1
             busy += give(index)
@@ -688,7 +706,10 @@ def _pool(todo, folder, jobs, write_limit, record):
             if process.is_alive():
                 queues[index].put(None)
         for process in workers:
-            process.join()
+            process.join(timeout=60)
+            if process.is_alive():
+                process.kill()
+                process.join()
 
 
 # ----------------------------------------------------------------------

@@ -220,3 +220,22 @@ def test_candidate_after_others_equals_a_fresh_process(tmp_path):
         fresh = figures(tmp_path / "alone.csv", "seed", bench, "sf_m40", 3)
         assert before and before == fresh
         assert before != figures(tmp_path / "shared.csv", "seed", bench, "sf_m40", 5)
+
+
+def test_pool_gives_the_figures_of_one_worker(tmp_path):
+    good = evaluate.candidate("seed", SEED)
+    units = evaluate.units_of([good], ("leak",), ("tt_25", "ff_85", "ss_m40"))
+    evaluate.evaluate(units, tmp_path / "one.csv", tmp_path / "one", jobs=1, progress=False)
+    evaluate.evaluate(units, tmp_path / "two.csv", tmp_path / "two", jobs=2, progress=False)
+    for corner in ("tt_25", "ff_85", "ss_m40"):
+        alone = figures(tmp_path / "one.csv", "seed", "leak", corner, 0)
+        assert alone and alone == figures(tmp_path / "two.csv", "seed", "leak", corner, 0)
+
+
+def test_worker_that_breaks_stops_the_pool(tmp_path, monkeypatch):
+    def broken(self, unit):
+        raise OSError("disk full")
+    monkeypatch.setattr(evaluate.Worker, "run", broken)
+    units = evaluate.units_of([evaluate.candidate("seed", SEED)], ("leak",), ("tt_25", "ff_85"))
+    with pytest.raises(EvaluateError, match="disk full"):
+        evaluate.evaluate(units, tmp_path / "t.csv", tmp_path / "run", jobs=2, progress=False)

@@ -146,6 +146,17 @@ def timing(path):
         sum(float(row["parse_s"]) > 0 for row in rows)
 
 
+def core_seconds_by_kind(table, times):
+    """Worker seconds (parse, run and post) of the nominal and the sampled
+    units of a stage."""
+    kinds = {row["key"]: "nominal" if row["seed"] == 0 else "sampled"
+             for row in evaluate.read_table(table)}
+    spent = {"nominal": 0.0, "sampled": 0.0}
+    for row in csv.DictReader(open(times)):
+        spent[kinds[row["key"]]] += sum(float(row[key]) for key in ("parse_s", "run_s", "post_s"))
+    return spent
+
+
 def decisions(signoff, table):
     """Decisions at the limits of the write and retention rows where the
     full bench under signoff sim and the short form ran the same point."""
@@ -286,6 +297,29 @@ def report(jobs, commit, candidates, wall_a, per_candidate, full, short, work, s
     for row, (_, _, differ) in agree.items():
         for text in differ:
             lines.append(f"\nDiffers ({row}): {text}")
+
+    # cost of each stage of the search from the worker seconds
+    full_kind = core_seconds_by_kind(work / "full.csv", work / "full.times.csv")
+    short_kind = core_seconds_by_kind(work / "short.csv", work / "short.times.csv")
+    screen = short_kind["nominal"] / count
+    corners = full_kind["nominal"] / count
+    sampled = short_kind["sampled"] / count
+    budget = 2 * 3600 * 8
+    lines += [
+        "",
+        "Worker seconds per candidate of each stage of the search, from the tables of (b) and (c):",
+        "",
+        "| Stage of the search | Benches | Core-s per candidate |",
+        "|---|---|---|",
+        f"| Screen at the start corners | short forms | {screen:.0f} |",
+        f"| All 11 corners | full benches | {corners:.0f} |",
+        f"| {SAMPLES} samples at one corner | short forms | {sampled:.0f} |",
+        "",
+        f"The plan's budget of 2 hours on 8 cores ({budget} core-s) screens about "
+        f"{budget / screen:.0f} candidates, or about {budget / (screen + corners):.0f} if every",
+        "candidate also ran at all 11 corners. Worker seconds leave out the time that a worker",
+        "waits for its next unit.",
+    ]
     (HERE / "report.md").write_text("\n".join(lines) + "\n")
 
 
