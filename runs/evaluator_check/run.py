@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atitune import evaluate, netlist, sizing  # noqa: E402
+from atitune import evaluate, sizing, study  # noqa: E402
 
 FIXTURE = ROOT / "tests/fixtures/evaluator_check/signoff_values.csv"
 SIZINGS = {"seed": ROOT / "sizing/pd12t.toml", "write_probe": ROOT / "runs/write_probe/pd12t.toml"}
@@ -31,40 +31,13 @@ FORMS = {"literal": {},
 # Runs
 # ----------------------------------------------------------------------
 
-def figures_of(folder):
-    values = {}
-    for log in sorted(Path(folder).glob("spec/*/*/run.log")):
-        bench, point = log.parent.parent.name, log.parent.name
-        corner, _, seed = point.partition("_sample_")
-        text = log.read_text()
-        post = log.parent / "post.log"
-        if post.exists():
-            text += post.read_text()
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[1] == "=":
-                try:
-                    values[(bench, corner, int(seed or 0), words[0])] = float(words[2])
-                except ValueError:
-                    pass
-    return values
-
-
 def signoff_values(work, jobs):
     """signoff sim of every bench for each sizing and netlist form."""
     rows = []
     for name, path in SIZINGS.items():
-        tree = work / f"tree_{name}"
-        subprocess.run(["rm", "-rf", str(tree)], check=True)
-        tree.mkdir(parents=True)
-        archive = subprocess.run(["git", "-C", str(ROOT), "archive", "HEAD"], check=True,
-                                 capture_output=True).stdout
-        subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
-        (tree / "sizing/pd12t.toml").write_text(path.read_text())
-        subprocess.run(["make", "-s", *[f"build/cells/{cell}.spice" for cell in
-                        ("pd12t", "pd12t_pair", "pd12t_params", "pd12t_pair_params")],
-                        f"PYTHON={ROOT}/.venv/bin/python"], cwd=tree, check=True,
-                       stdout=subprocess.DEVNULL)
+        tree = study.project_copy(work / f"tree_{name}")
+        study.write_sizing(tree, evaluate.candidate(name, sizing.load(path)),
+                           "# written by runs/evaluator_check/run.py")
         for form, swaps in FORMS.items():
             config = "signoff/pd12t.toml"
             if swaps:
@@ -80,7 +53,7 @@ def signoff_values(work, jobs):
                             "--corner", ",".join(CORNERS), "--samples", str(max(SAMPLE, 2)),
                             "-j", str(jobs), "--out", str(out)], cwd=tree,
                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-            for (bench, corner, seed, figure), value in sorted(figures_of(out).items()):
+            for (bench, corner, seed, figure), value in sorted(study.signoff_figures(out).items()):
                 if seed not in (0, SAMPLE):
                     continue
                 rows.append({"sizing": name, "netlist": form, "bench": bench, "corner": corner,

@@ -7,7 +7,6 @@ import argparse
 import csv
 import json
 import random
-import shutil
 import subprocess
 import sys
 import time
@@ -17,7 +16,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atitune import evaluate, netlist, sizing  # noqa: E402
+from atitune import evaluate, sizing, study  # noqa: E402
 from atitune.corners import CORNERS, limit  # noqa: E402
 
 CANDIDATES = HERE / "candidates.toml"
@@ -65,46 +64,14 @@ def write_candidates():
 # Stages
 # ----------------------------------------------------------------------
 
-def figures_of(folder):
-    """name = value lines of each run folder of a signoff sim output."""
-    values = {}
-    for log in sorted(Path(folder).glob("spec/*/*/run.log")):
-        bench, point = log.parent.parent.name, log.parent.name
-        corner, _, seed = point.partition("_sample_")
-        text = log.read_text()
-        post = log.parent / "post.log"
-        if post.exists():
-            text += post.read_text()
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[1] == "=":
-                try:
-                    values[(bench, corner, int(seed or 0), words[0])] = float(words[2])
-                except ValueError:
-                    pass
-    return values
-
-
 def stage_signoff(candidates, work, jobs):
     """signoff sim of every bench, one candidate at a time, in a copy of
     the project."""
-    tree = work / "tree"
-    shutil.rmtree(tree, ignore_errors=True)
-    tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "-C", str(ROOT), "archive", "HEAD"], check=True,
-                             capture_output=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
+    tree = study.project_copy(work / "tree")
     values, seconds = {}, {}
     for one in candidates:
-        lines = ["# written by runs/evaluator_speed/run.py", ""]
-        for group, device in one.sizing:
-            lines += [f"[{group}]", f'model = "{device.model}"',
-                      f"w = {netlist.um(device.w_nm)}", f"l = {netlist.um(device.l_nm)}", ""]
-        (tree / "sizing/pd12t.toml").write_text("\n".join(lines))
         start = time.perf_counter()
-        subprocess.run(["make", "-s", "build/cells/pd12t.spice", "build/cells/pd12t_pair.spice",
-                        f"PYTHON={ROOT}/.venv/bin/python"], cwd=tree, check=True,
-                       stdout=subprocess.DEVNULL)
+        study.write_sizing(tree, one, "# written by runs/evaluator_speed/run.py")
         # signoff sim exits non-zero on a missed row, so only its figures count
         for name, extra in (("nominal", ["--samples", "0"]),
                             ("samples", ["--corner", SAMPLED, "--samples", str(SAMPLES)])):
@@ -112,7 +79,7 @@ def stage_signoff(candidates, work, jobs):
             subprocess.run(["signoff", "sim", "signoff/pd12t.toml", *BENCHES, "--schematic",
                             "-j", str(jobs), "--out", str(out), *extra], cwd=tree,
                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-            for key, value in figures_of(out).items():
+            for key, value in study.signoff_figures(out).items():
                 values[(one.name,) + key] = value
         seconds[one.name] = time.perf_counter() - start
         print(f"signoff sim {one.name}: {seconds[one.name]:.0f} s", flush=True)
