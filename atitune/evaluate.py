@@ -128,20 +128,6 @@ class Candidate:
         return dict(self.sizing)
 
     @property
-    def models(self):
-        return tuple(device.model for _, device in self.sizing)
-
-    def params(self, cell):
-        """alterparam values of the cell's own groups."""
-        order = sizes.DEVICE_ORDER if cell == "pd12t" else sizes.FOOT_ORDER
-        groups = self.groups
-        values = {}
-        for group in sizes.cell_groups(order):
-            values[f"w_{group}"] = netlist.um(groups[group].w_nm)
-            values[f"l_{group}"] = netlist.um(groups[group].l_nm)
-        return values
-
-    @property
     def digest(self):
         text = json.dumps([(group, device.model, device.w_nm, device.l_nm)
                            for group, device in self.sizing])
@@ -212,7 +198,7 @@ class Unit:
 
     @property
     def session_key(self):
-        return (self.bench, section(self.corner, self.seed), self.candidate.models)
+        return (self.bench, section(self.corner, self.seed))
 
     def key(self, digests):
         text = f"{self.candidate.digest} {self.bench} {self.corner} {self.seed} {digests[self.bench]}"
@@ -275,8 +261,8 @@ def library_section(name, path=LIBRARY):
 
 
 def deck_of(bench, corner, seed, folder):
-    """Title, library section, options and sizes of a session, then the
-    bench's deck without its control block."""
+    """Title, library section, options and the candidate's netlists of a
+    session, then the bench's deck without its control block."""
     lines = [f"atitune evaluate session of {bench}",
              *library_section(section(corner, seed)),
              f".option {spice_options()}",
@@ -284,16 +270,17 @@ def deck_of(bench, corner, seed, folder):
              ".temp {bench_temp}",
              f".param vdd={VDD}"]
     lines += [f".param {name}={value}" for name, value in PARAMS.items()]
-    lines += [f".include {folder / 'pd12t_params.spice'}"]
+    lines += [f".include {folder / 'pd12t.spice'}"]
     if BENCHES[bench].cell == "pd12t_pair":
-        lines += [f".include {folder / 'pd12t_pair_params.spice'}"]
+        lines += [f".include {folder / 'pd12t_pair.spice'}"]
     return "\n".join(lines) + "\n" + body_of(bench) + "\n.end\n"
 
 
 class Session:
-    """One ngspice process in pipe mode, with one bench deck loaded."""
+    """One ngspice process in pipe mode with one bench deck, loaded again
+    for each candidate with the candidate's netlists."""
 
-    KEEP = {"deck.sp", ".spiceinit", "pd12t_params.spice", "pd12t_pair_params.spice"}
+    KEEP = {"deck.sp", ".spiceinit", "pd12t.spice", "pd12t_pair.spice"}
 
     def __init__(self, folder, unit, write_limit):
         self.folder = Path(folder)
@@ -301,10 +288,7 @@ class Session:
         for path in self.folder.iterdir():
             if path.is_file():
                 path.unlink()
-        sizing = unit.candidate.groups
-        for cell in ("pd12t", "pd12t_pair"):
-            (self.folder / f"{cell}_params.spice").write_text(
-                netlist.render(sizing, parametric=True, source="atitune evaluate", cell=cell))
+        self.write_cells(unit.candidate)
         (self.folder / "deck.sp").write_text(deck_of(unit.bench, unit.corner, unit.seed, self.folder))
         (self.folder / ".spiceinit").write_text(SPINIT.read_text() + "set num_threads=1\n")
 
@@ -317,12 +301,35 @@ class Session:
         lines = self.command([f'setcs bench_dir = "{BENCH_DIR}"',
                               f'setcs root = "{ROOT}"',
                               f"set write_limit = {write_limit}"])
+        self.candidate = unit.candidate.digest
         self.parse_seconds = time.perf_counter() - start
+        self.load_errors = self.errors_of(lines)
+
+    def write_cells(self, candidate):
+        for cell in ("pd12t", "pd12t_pair"):
+            (self.folder / f"{cell}.spice").write_text(
+                netlist.render(candidate.groups, source="atitune evaluate", cell=cell))
+
+    @staticmethod
+    def errors_of(lines):
         try:
             read_output(lines, ())
-            self.load_errors = ""
         except EvaluateError as error:
-            self.load_errors = str(error)
+            return str(error)
+        return ""
+
+    def load(self, candidate):
+        """Read the deck again with the candidate's netlists. Sizes written
+        as numbers draw the same mismatch and pick the same model bins as
+        signoff's netlists, which sizes set by alterparam do not."""
+        if candidate.digest == self.candidate:
+            return 0.0
+        self.write_cells(candidate)
+        start = time.perf_counter()
+        lines = self.command(["remcirc", "source deck.sp"])
+        self.candidate = candidate.digest
+        self.load_errors = self.errors_of(lines) if self.alive else "ngspice exited on loading"
+        return time.perf_counter() - start
 
     def command(self, lines):
         """Send lines and return the output up to the marker that follows
@@ -364,12 +371,8 @@ class Session:
 
 
 def unit_commands(unit):
-    """Sample, sizes and temperature, then the bench's runs."""
+    """Sample and temperature, then the bench's runs."""
     lines = [f"set sample_seed = {unit.seed}" if unit.seed else "unset sample_seed"]
-    cells = ["pd12t"] + (["pd12t_pair"] if BENCHES[unit.bench].cell == "pd12t_pair" else [])
-    for cell in cells:
-        lines += [f"alterparam {cell} {name}={value}"
-                  for name, value in unit.candidate.params(cell).items()]
     lines += [f"alterparam bench_temp={CORNERS[unit.corner][1]}",
               "source $bench_dir/reset.ngs",
               f"source $bench_dir/{BENCHES[unit.bench].script}",
@@ -423,8 +426,7 @@ class Worker:
     def session(self, unit):
         key = unit.session_key
         if key not in self.sessions:
-            name = f"{unit.bench}_{key[1]}_{'_'.join(sorted(set(key[2])))}"
-            self.sessions[key] = Session(self.folder / name, unit, self.write_limit)
+            self.sessions[key] = Session(self.folder / "_".join(key), unit, self.write_limit)
             self.opened += 1
         return self.sessions[key]
 
@@ -436,7 +438,7 @@ class Worker:
     def run(self, unit):
         fresh = unit.session_key not in self.sessions
         session = self.session(unit)
-        parse = session.parse_seconds if fresh else 0.0
+        parse = session.parse_seconds if fresh else session.load(unit.candidate)
         if session.load_errors:
             self.drop(unit)
             return Result("failed", {}, session.load_errors, parse)
@@ -540,13 +542,14 @@ def read_table(path):
 # ----------------------------------------------------------------------
 
 # A figure agrees within 0.5 % of the reference, or 1 mV for a figure in
-# V or mV. Flags, counts and the names of a worst case must be equal.
+# V or mV. Flags, counts and the indices of a worst case must be equal.
 RELATIVE = 0.005
-EXACT = ("fails_at_vdd", "flips", "monostable", "victim_cycles", "worst_")
+EXACT = ("fails_at_vdd", "flips", "victim_cycles", "worst_write", "worst_narrow", "worst_row",
+         "worst_column", "worst_cycle", "worst_column_kind")
 
 
 def tolerance(figure, reference):
-    if any(mark in figure for mark in EXACT):
+    if figure in EXACT or figure.endswith("_monostable") or figure.startswith("flips_"):
         return 0.0
     if figure.endswith("_mv"):
         absolute = 1.0
@@ -652,11 +655,12 @@ def evaluate(units, table, folder, jobs=1, write_limit=None, progress=True):
 
 
 def _pool(todo, folder, jobs, write_limit, record):
-    """Each idle worker takes the next unit of a session it already holds,
-    or else of the session with the most units left."""
+    """Each idle worker takes the next unit of a session that it holds,
+    the candidate that the session has loaded first, or else a unit of the
+    session and candidate with the most units left."""
     waiting = {}
     for unit in todo:
-        waiting.setdefault(unit.session_key, deque()).append(unit)
+        waiting.setdefault((unit.session_key, unit.candidate.digest), deque()).append(unit)
     context = multiprocessing.get_context("fork")
     results = context.Queue()
     queues, workers, held = [], [], []
@@ -667,19 +671,18 @@ def _pool(todo, folder, jobs, write_limit, record):
         process.start()
         queues.append(tasks)
         workers.append(process)
-        held.append(set())
+        held.append({})
 
     def give(index):
-        keys = [key for key in held[index] if waiting.get(key)]
-        if not keys:
-            keys = [key for key in waiting if waiting[key]]
-            if not keys:
-                queues[index].put(None)
-                return False
-            keys = [max(keys, key=lambda key: len(waiting[key]))]
-        key = keys[0]
-        held[index].add(key)
-        queues[index].put(waiting[key].popleft())
+        left = [group for group in waiting if waiting[group]]
+        if not left:
+            queues[index].put(None)
+            return False
+        same = [group for group in left if held[index].get(group[0]) == group[1]]
+        mine = [group for group in left if group[0] in held[index]]
+        group = (same or mine or [max(left, key=lambda group: len(waiting[group]))])[0]
+        held[index][group[0]] = group[1]
+        queues[index].put(waiting[group].popleft())
         return True
 
     busy = sum(give(index) for index in range(jobs))

@@ -65,14 +65,6 @@ def test_missing_candidates_file_fails(tmp_path):
         evaluate.load_candidates(tmp_path / "none.toml")
 
 
-def test_alterparam_values_of_each_cell():
-    params = evaluate.candidate("seed", SEED).params("pd12t")
-    assert params["w_pulldown"] == "1.0" and params["l_pullup"] == "0.18"
-    assert "w_foot_down" not in params
-    assert evaluate.candidate("seed", SEED).params("pd12t_pair") == {
-        "w_foot_down": "3.0", "l_foot_down": "0.15", "w_foot_up": "7.0", "l_foot_up": "0.15"}
-
-
 # ----------------------------------------------------------------------
 # Decks and units
 # ----------------------------------------------------------------------
@@ -84,6 +76,7 @@ def test_session_deck_has_no_control_block_and_no_seed():
         assert "$ROOT" not in body
     deck = evaluate.deck_of("wm", "sf_m40", 3, ROOT / "build")
     assert ".param MC_MM_SWITCH=1" in deck
+    assert f".include {ROOT / 'build/pd12t_pair.spice'}" in deck
     assert not re.search(r"(?im)^\.options?\b.*\bseed", deck)
     assert ".param MC_MM_SWITCH=0" in evaluate.deck_of("wm", "sf_m40", 0, ROOT / "build")
 
@@ -99,8 +92,8 @@ def test_units_and_samples():
                               evaluate.parse_samples("sf_m40:1-3"))
     assert len(units) == 8
     assert units[1] == Unit(one, "snm", "sf_m40", 1)
-    assert units[1].session_key[1] == "sf_mm"
-    assert units[0].session_key[1] == "tt"
+    assert units[1].session_key == ("snm", "sf_mm")
+    assert units[0].session_key == ("snm", "tt")
 
 
 @pytest.mark.parametrize("call, message", [

@@ -47,13 +47,7 @@ def test_nominal_snm_equals_signoff_sim(snm):
     assert misses(reference("literal", "snm", "sf_m40", 0), snm[0]) == {}
 
 
-def test_sample_equals_signoff_sim_on_the_parameter_netlists(snm):
-    assert misses(reference("params", "snm", "sf_m40", 1), snm[1]) == {}
-
-
-@pytest.mark.xfail(strict=True, reason="ngspice draws other mismatch values when a device's sizes "
-                   "are expressions, so sample 1 on the literal netlists is another cell")
-def test_sample_equals_signoff_sim_on_the_literal_netlists(snm):
+def test_sample_equals_signoff_sim(snm):
     assert misses(reference("literal", "snm", "sf_m40", 1), snm[1]) == {}
 
 
@@ -74,6 +68,8 @@ def test_sample_equals_signoff_sim_on_the_literal_netlists(snm):
     ("fails_at_vdd", 1, 1, True),
     ("fails_at_vdd", 1, 0, False),
     ("worst_row", 2, 1, False),
+    ("hold_monostable", 0, 1, False),
+    ("worst_x_start", 0.911288, 0.9112884, True),
 ])
 def test_agreement_just_inside_and_just_past(figure, reference_value, value, expected):
     assert evaluate.agrees(figure, reference_value, value) is expected
