@@ -163,6 +163,8 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build/runs/evaluator_speed"))
     parser.add_argument("--report-only", action="store_true",
                         help="write the report from the stages of the last run")
+    parser.add_argument("--skip-signoff", action="store_true",
+                        help="keep stage (a) of the last run and run the evaluator stages")
     args = parser.parse_args()
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
@@ -172,34 +174,39 @@ def main():
         commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                                 capture_output=True, text=True).stdout.strip()
         candidates = write_candidates()
-        start = time.perf_counter()
-        signoff, per_candidate = stage_signoff(candidates, work, args.jobs)
-        wall_a = time.perf_counter() - start
-        with open(work / "signoff_values.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(("candidate", "bench", "corner", "seed", "figure", "value"))
-            for key, value in sorted(signoff.items()):
-                writer.writerow((*key, f"{value:.9g}"))
+        if not args.skip_signoff:
+            signoff, per_candidate = stage_signoff(candidates, work, args.jobs)
+            wall_a = sum(per_candidate.values())
+            with open(work / "signoff_values.csv", "w", newline="") as handle:
+                writer = csv.writer(handle)
+                writer.writerow(("candidate", "bench", "corner", "seed", "figure", "value"))
+                for key, value in sorted(signoff.items()):
+                    writer.writerow((*key, f"{value:.9g}"))
+            (work / "stage_a.json").write_text(json.dumps(
+                {"commit": commit, "jobs": args.jobs, "wall_a": wall_a,
+                 "per_candidate": per_candidate}))
         wall_b, units_b = stage_evaluate(candidates, work, args.jobs, short=False)
         print(f"evaluate full: {wall_b:.0f} s", flush=True)
         wall_c, units_c = stage_evaluate(candidates, work, args.jobs, short=True)
         print(f"evaluate short: {wall_c:.0f} s", flush=True)
-        saved.write_text(json.dumps({"jobs": args.jobs, "commit": commit, "wall_a": wall_a,
-                                     "per_candidate": per_candidate, "full": [wall_b, units_b],
-                                     "short": [wall_c, units_c]}))
+        saved.write_text(json.dumps({"jobs": args.jobs, "commit": commit,
+                                     "full": [wall_b, units_b], "short": [wall_c, units_c]}))
 
     stages = json.loads(saved.read_text())
+    stage_a = json.loads((work / "stage_a.json").read_text())
+    if stage_a["jobs"] != stages["jobs"]:
+        raise SystemExit("run.py: stage (a) ran on another number of cores")
     candidates = evaluate.load_candidates(CANDIDATES)
     signoff = {}
     with open(work / "signoff_values.csv") as handle:
         for row in csv.DictReader(handle):
             signoff[(row["candidate"], row["bench"], row["corner"], int(row["seed"]),
                      row["figure"])] = float(row["value"])
-    report(stages["jobs"], stages["commit"], candidates, stages["wall_a"],
-           stages["per_candidate"], stages["full"], stages["short"], work, signoff)
+    report(stages["jobs"], (stage_a["commit"], stages["commit"]), candidates, stage_a["wall_a"],
+           stage_a["per_candidate"], stages["full"], stages["short"], work, signoff)
 
 
-def report(jobs, commit, candidates, wall_a, per_candidate, full, short, work, signoff):
+def report(jobs, commits, candidates, wall_a, per_candidate, full, short, work, signoff):
     count = len(candidates)
     times_b, parses_b = timing(work / "full.times.csv")
     times_c, parses_c = timing(work / "short.times.csv")
@@ -214,11 +221,14 @@ def report(jobs, commit, candidates, wall_a, per_candidate, full, short, work, s
         "",
         "# Evaluator speed",
         "",
-        f"One run of runs/evaluator_speed/run.py on commit {commit}, {jobs} cores, with the",
+        f"Stage (a) ran on commit {commits[0]} and stages (b) and (c) on commit {commits[1]}, in",
+        f"runs of runs/evaluator_speed/run.py on the same {jobs} cores of one machine, with the",
         f"{count} candidates of runs/evaluator_speed/candidates.toml (the seed, the write probe",
         f"and six sizings drawn within sizing/bounds.toml). Each stage covers every bench",
         f"({', '.join(BENCHES)}) on the schematic, nominal at the corners of the stage and",
-        f"{SAMPLES} mismatch samples at {SAMPLED}. Core-seconds are wall time times cores.",
+        f"{SAMPLES} mismatch samples at {SAMPLED}. Core-seconds are wall time times cores. The",
+        "wall time of (a) is the sum of its candidates' times, each from writing the sizing to",
+        "the end of its second signoff sim.",
         "",
         "The stages are compared in the table below.",
         "",
