@@ -514,9 +514,12 @@ belongs to the search, which is not built yet.
      - One ngspice process per corner, seed and bench parses the library
        100 to 300 times a generation.
      - ``atitune/evaluate.py`` keeps one ngspice process per worker,
-       bench, library section and model set. Candidates are applied by
-       alterparam, samples by setseed before every reset
-       (``benches/reset.ngs``).
+       bench and library section, with the section's lines in place of a
+       ``.lib`` line. A candidate's netlists are read again with the deck,
+       samples are drawn by setseed before every reset
+       (``benches/reset.ngs``). Sizes set by alterparam were tried and
+       draw other samples and model bins than signoff's netlists
+       (``runs/evaluator_check/report.md``).
      - ``tests/test_evaluate.py``: a candidate evaluated after another
        candidate and sample in the same processes equals the same
        candidate alone in new ones. ``runs/evaluator_speed/report.md``

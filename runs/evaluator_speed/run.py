@@ -245,14 +245,15 @@ def report(jobs, commits, candidates, wall_a, per_candidate, full, short, work, 
         f"with the samples, so (a) holds {count * len(BENCHES)} runs more than (b).",
         "",
         "Where the evaluator's time goes, summed over its workers, is given below. A parse is the",
-        "start of an ngspice process with the library and a bench deck.",
+        "start of an ngspice process with a bench deck, or the reading of the deck again for a",
+        "new candidate, each with the library section.",
         "",
-        "| Stage | Parses | Parse (core-s) | Simulation (core-s) | Post (core-s) | Failed units |",
-        "|---|---|---|---|---|---|",
-        f"| (b) | {parses_b} | {times_b['parse_s']:.0f} | {times_b['run_s']:.0f} | "
-        f"{times_b['post_s']:.0f} | {failed_b} |",
-        f"| (c) | {parses_c} | {times_c['parse_s']:.0f} | {times_c['run_s']:.0f} | "
-        f"{times_c['post_s']:.0f} | {failed_c} |",
+        "| Stage | Parses | Parse (core-s) | Mean parse (s) | Simulation (core-s) | Post (core-s) | Failed units |",
+        "|---|---|---|---|---|---|---|",
+        f"| (b) | {parses_b} | {times_b['parse_s']:.0f} | {times_b['parse_s'] / max(parses_b, 1):.2f} | "
+        f"{times_b['run_s']:.0f} | {times_b['post_s']:.0f} | {failed_b} |",
+        f"| (c) | {parses_c} | {times_c['parse_s']:.0f} | {times_c['parse_s'] / max(parses_c, 1):.2f} | "
+        f"{times_c['run_s']:.0f} | {times_c['post_s']:.0f} | {failed_c} |",
         "",
         "signoff sim per candidate, wall time in seconds on the same cores:",
         "",

@@ -382,23 +382,30 @@ with `--short` the short forms `wm_short` and `retention_short` in place of
 
 `--jobs` workers run the units, each in its own folder under `--folder`
 (`build/runs/evaluate/worker_N`). A worker keeps one ngspice process in
-pipe mode for each bench, library section and set of device models, with
-`set num_threads=1`. Its deck is the bench's deck without the control
-block, after the lines of one section of the combined library (`tt`, or
-`tt_mm` for a sample) and the netlists `pd12t_params.spice` and
-`pd12t_pair_params.spice`, whose sizes are parameters. The section is
-written out because ngspice reads every section of the file for a `.lib`
-line. An idle worker takes the next unit of a process that it holds, or
-else of the process with the most units left.
+pipe mode for each bench and library section, with `set num_threads=1`.
+Its deck is the bench's deck without the control block, after the lines of
+one section of the combined library (`tt`, or `tt_mm` for a sample) and
+the candidate's netlists `pd12t.spice` and `pd12t_pair.spice`. The section
+is written out because ngspice reads every section of the file for a
+`.lib` line. An idle worker takes the next unit of a process that it holds
+with the same candidate, then of a process that it holds, or else of the
+process and candidate with the most units left.
 
-A unit sets `sample_seed` (or unsets it for a nominal run), alters every W
-and L of both cells and the deck's temperature parameter, and sources
-`benches/reset.ngs` and then the bench's control script. The temperature is
-a parameter of `.temp`, because a reset restores the deck's options and
-the benches reset many times. `reset.ngs` calls `setseed` before every
-reset, because a reset draws the mismatch again. The post code of the bench
-runs in the worker on the files of its folder, which is emptied before each
-unit.
+A new candidate's netlists are written, with sizes as numbers as in
+`cells/`, and the process reads the deck again (`remcirc`, `source`),
+which takes 0.3 to 0.5 s. Sizes set by `alterparam` on the netlists whose
+sizes are parameters would be cheaper to apply, but ngspice then draws
+other mismatch values for the same seed and picks another model bin at a
+bin edge: the seed's hold current at ff_85 reads 0.387 nA against
+0.532 nA, because its pull-up length of 0.18 um lies on a bin edge
+(`runs/evaluator_check/report.md`). A unit then sets `sample_seed` (or
+unsets it for a nominal run) and the deck's temperature parameter, and
+sources `benches/reset.ngs` and the bench's control script. The
+temperature is a parameter of `.temp`, because a reset restores the deck's
+options and the benches reset many times. `reset.ngs` calls `setseed`
+before every reset, because a reset draws the mismatch again. The post
+code of the bench runs in the worker on the files of its folder, which is
+emptied before each unit.
 
 A unit fails when ngspice prints an error, exits, or leaves out a figure
 that the bench must print, or when its post code fails. It gets one row
