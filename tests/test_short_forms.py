@@ -89,9 +89,9 @@ def test_write_one_grid_step_above_the_limit_level_resolves(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_retention_dip_just_below_snm_ret_at_the_lowest_rail_fails_in_both(tmp_path):
-    """Sample 12 of the small cell at fs_85 holds 19.5 mV at 0.5 V and
+    """Sample 22 of the small cell at fs_85 holds 19.5 mV at 0.5 V and
     more than snm_ret at every higher rail."""
-    figures = run(tmp_path, "small", small_cell(), "fs_85", ("retention", "retention_short"), seed=12)
+    figures = run(tmp_path, "small", small_cell(), "fs_85", ("retention", "retention_short"), seed=22)
     full, short = figures["retention"], figures["retention_short"]
     floor = limit("retention")[1]
     assert full["vdd_ret"] > floor and short["retention_decision"] < 0
@@ -100,10 +100,18 @@ def test_retention_dip_just_below_snm_ret_at_the_lowest_rail_fails_in_both(tmp_p
     assert all(short[f"hold_snm_{mv}mv"] >= snm_ret for mv in (600, 700, 800, 900))
 
 
+def test_retention_just_above_snm_ret_at_the_lowest_rail_passes_in_both(tmp_path):
+    """Sample 11 of the small cell at fs_85 holds 21 mV at 0.5 V."""
+    figures = run(tmp_path, "small", small_cell(), "fs_85", ("retention", "retention_short"), seed=11)
+    full, short = figures["retention"], figures["retention_short"]
+    assert full["vdd_ret"] <= limit("retention")[1] and 0 <= short["retention_decision"] < 0.002
+
+
 @pytest.mark.xfail(strict=True, reason="the full bench's bisection has no rail at 0.5 V: its rails "
                    "nearest the limit are 0.4984 and 0.5008 V, so a cell whose SNM reaches snm_ret "
                    "between them prints 0.5008 V and fails, while the short form holds at 0.5 V")
-def test_retention_just_above_snm_ret_at_the_lowest_rail_agrees(tmp_path):
-    figures = run(tmp_path, "small", small_cell(), "fs_85", ("retention", "retention_short"), seed=7)
+def test_retention_between_the_bisection_rails_agrees(tmp_path):
+    """Sample 72 of the small cell at fs_85 holds 20.5 mV at 0.5 V."""
+    figures = run(tmp_path, "small", small_cell(), "fs_85", ("retention", "retention_short"), seed=72)
     full, short = figures["retention"], figures["retention_short"]
     assert (full["vdd_ret"] <= limit("retention")[1]) == (short["retention_decision"] >= 0)

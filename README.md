@@ -430,7 +430,9 @@ The full retention bench bisects its rail on a grid of 0.6 V/256 from
 0.1 V, whose rails nearest the limit are 0.4984 and 0.5008 V. A cell whose
 hold SNM reaches snm_ret between them prints 0.5008 V and fails the row,
 while the short form holds at 0.5 V. `tests/test_short_forms.py` lists that
-case (sample 7 of a minimum cell at fs_85) as a known miss.
+case as a known miss: sample 72 at fs_85 of the seed with pull-downs of
+0.42/0.15 um and pull-ups of 0.42/0.18 um holds 20.45 mV at 0.5 V, and the
+full bench prints 0.5008 V.
 
 ### 5.3 Corner reduction
 
