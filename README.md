@@ -431,8 +431,8 @@ The full retention bench bisects its rail on a grid of 0.6 V/256 from
 hold SNM reaches snm_ret between them prints 0.5008 V and fails the row,
 while the short form holds at 0.5 V. `tests/test_short_forms.py` lists that
 case as a known miss: sample 72 at fs_85 of the seed with pull-downs of
-0.42/0.15 um and pull-ups of 0.42/0.18 um holds 20.45 mV at 0.5 V, and the
-full bench prints 0.5008 V.
+0.42/0.15 um and pull-ups of 0.42/0.18 um holds just above snm_ret at
+0.5 V, and the full bench prints 0.5008 V.
 
 ### 5.3 Corner reduction
 
