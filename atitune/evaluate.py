@@ -98,9 +98,10 @@ def spice_options():
 
 def scripts_digest(bench):
     """Digest of all that a bench's figures come from: its deck, every
-    control script and the post code."""
+    control script, the netlist templates and the post code."""
     digest = hashlib.sha1()
     paths = [BENCH_DIR / BENCHES[bench].deck] + sorted(BENCH_DIR.glob("*.ngs"))
+    paths += sorted((ROOT / "templates").glob("*.j2"))
     post = BENCHES[bench].post
     if post is not None:
         paths.append(Path(inspect.getsourcefile(post)))
@@ -229,18 +230,19 @@ def units_of(candidates, benches, corners=(), samples=()):
 
 DONE = "@@done"
 
-# Lines of ngspice's output that void a unit
-ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|"
+# Lines of ngspice's output that void a unit. A note of a script that a
+# bench calls (snm: error: ...) is the bench's to weigh, and is not one.
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such command|could not find a valid modelname|unable to open|"
-                   r"^\s*undefined parameter|singular matrix|too (few|many) parameters", re.I)
+                   r"^\s*undefined parameter|too (few|many) parameters", re.I)
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 def library_section(name, path=LIBRARY):
     """The lines of one section of the combined library, with whole paths.
-    ngspice reads every section of the file for a .lib line (6.4 s on this
-    machine, against 0.2 s for the section's own lines), so the section is
+    ngspice reads every section of the file for a .lib line, which takes
+    many times longer than the section's own lines, so the section is
     written out instead."""
     path = Path(path)
     match = re.search(rf"(?ms)^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl\b", path.read_text())

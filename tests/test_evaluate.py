@@ -114,13 +114,15 @@ def test_bad_work_fails(call, message):
 
 def test_figures_are_read_and_notes_skipped():
     lines = ["Reset re-loads circuit", "write_margin = 0.23", "fails_at_vdd = 0",
-             "Note: no compatibility mode selected!"]
+             "Note: no compatibility mode selected!",
+             "snm: error: low_gmin_rail_6: the curves cross 5 times"]
     assert evaluate.read_output(lines, ("write_margin", "fails_at_vdd")) == {
         "write_margin": 0.23, "fails_at_vdd": 0.0}
 
 
 @pytest.mark.parametrize("lines, message", [
     (["write_margin = 0.23", "Error: unknown subckt: x1"], "unknown subckt"),
+    (["error: the old data is not settled before 4.5e-10 s (0.1 V)"], "not settled"),
     (["doAnalyses: TRAN:  Timestep too small; time = 1e-9"], "Timestep too small"),
     (["write_margin = 0.2x"], "unreadable figure"),
     (["fails_at_vdd = 0"], "no write_margin"),

@@ -99,7 +99,7 @@ def run_halfsel(folder, t_cyc, corner=CORNER):
         assert committed in header
         header = header.replace(committed, f".param t_cyc={t_cyc}\n")
         title, _, body = (ROOT / "benches/halfsel.sp").read_text().partition("\n")
-        spice.run(f"{title}\n{header}{body}", folder, "halfsel")
+        spice.run(f"{title}\n{header}{body.replace('$ROOT', str(ROOT))}", folder, "halfsel")
 
     times = halfsel.read_times(folder)
     return Run(halfsel.halfsel_records(folder), halfsel.Wave(folder / "halfsel_00", times["end"]),

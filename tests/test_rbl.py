@@ -373,6 +373,7 @@ def test_agreement_fails_a_factor_of_2_or_a_sign_flip():
 def run_rbl(corner, folder, netlist=None, change=None):
     """Run benches/rbl.sp standalone, on the committed cells or on a netlist."""
     title, _, body = (ROOT / "benches/rbl.sp").read_text().partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
     header = spice.header(corner, cells=spice.CELLS if netlist is None else [netlist])
     if change is not None:
         old, new = change

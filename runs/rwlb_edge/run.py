@@ -21,11 +21,18 @@ PROBES = """
 
 
 def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     title, _, body = (ROOT / "benches/rbl.sp").read_text().partition("\n")
+    script = (ROOT / "benches/rbl.ngs").read_text()
     anchor = "    meas tran qb_low min v(qb0) from=$t_settled to=$t_quiet > /dev/null"
-    if anchor not in body:
+    source = "source $bench_dir/rbl.ngs"
+    if anchor not in script or source not in body:
         sys.exit("run.py: the edge run of benches/rbl.sp has changed")
-    body = body.replace(anchor, anchor + PROBES)
+
+    # the probes go into a copy of the bench's control script
+    (folder / "rbl_edge.ngs").write_text(script.replace(anchor, anchor + PROBES))
+    body = body.replace(source, f"source {folder.resolve()}/rbl_edge.ngs")
     body = body.replace(".csparam bench_t0     = {t0}",
                         ".csparam bench_t0     = {t0}\n.csparam bench_t_pre  = {t_pre}")
     body = body.replace("$ROOT", str(ROOT))
