@@ -233,10 +233,11 @@ DONE = "@@done"
 # Lines of ngspice's output that void a unit. A note of a script that a
 # bench calls (snm: error: ...) is the bench's to weigh, and is not one.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"interrupted due to error|^command '\w+' failed|"
                    r"no such command|could not find a valid modelname|unable to open|"
                    r"^\s*undefined parameter|too (few|many) parameters", re.I)
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-PROMPT = re.compile(r"^ngspice \d+ -> ")
+PROMPT = re.compile(r"^(ngspice \d+ -> )+")
 
 
 def library_section(name, path=LIBRARY):
@@ -345,13 +346,18 @@ class Session:
         except (BrokenPipeError, OSError):
             self.alive = False
             return []
+        # ngspice shows each line it reads after its prompt, but after an
+        # error the prompt carries the output of the next command instead
+        sent = set(lines) | {f"echo {marker}"}
         out = []
         for line in self.process.stdout:
             line = line.rstrip("\n")
+            prompted = PROMPT.match(line)
+            line = PROMPT.sub("", line)
             if line == marker:
                 self.alive = True
                 return out
-            if not PROMPT.match(line):
+            if not (prompted and line in sent):
                 out.append(line)
         self.alive = False
         return out

@@ -234,3 +234,18 @@ def test_worker_that_breaks_stops_the_pool(tmp_path, monkeypatch):
     units = evaluate.units_of([evaluate.candidate("seed", SEED)], ("leak",), ("tt_25", "ff_85"))
     with pytest.raises(EvaluateError, match="disk full"):
         evaluate.evaluate(units, tmp_path / "t.csv", tmp_path / "run", jobs=2, progress=False)
+
+
+def test_output_after_an_error_in_a_script_is_read(tmp_path):
+    """After an error ngspice prints its prompt and the next command's
+    output on one line, which must still end the command."""
+    worker = evaluate.Worker(tmp_path / "run")
+    try:
+        session = worker.session(Unit(evaluate.candidate("seed", SEED), "snm", "tt_25", 0))
+        lines = session.command(["source nokit_missing.ngs", "echo after"])
+        assert session.alive and "after" in lines
+        with pytest.raises(EvaluateError, match="failed|interrupted"):
+            evaluate.read_output(lines, ())
+        assert session.command(["echo again"]) == ["again"]
+    finally:
+        worker.close()
