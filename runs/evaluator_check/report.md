@@ -3,7 +3,7 @@
 # Evaluator against signoff sim
 
 `signoff sim --schematic` ran on commit b769ed9 and `atitune evaluate` on
-commit fb3ca5d, in runs of runs/evaluator_check/run.py, for the benches
+commit d9f9d8c, in runs of runs/evaluator_check/run.py, for the benches
 wm, leak, snm, retention, halfsel, rbl at tt_25, sf_m40, ff_85, nominal and sample 1, and
 the sizings seed and write_probe. Figures agree within 0.5 % or 1 mV (V and mV
 figures), and flags, counts and the indices of a worst case must be equal
