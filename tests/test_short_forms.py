@@ -2,6 +2,8 @@
 # test_short_forms.py   short forms against the full benches at the limit
 # ======================================================================
 
+import csv
+
 import pytest
 
 from atitune import ROOT, evaluate, sizing
@@ -41,20 +43,29 @@ def write_holds(full):
     return full["write_margin"] >= limit("write_margin")[1]
 
 
+def signoff_wm(corner):
+    """The full bench's figures of the seed under signoff sim, which
+    runs/evaluator_check/report.md finds equal to the evaluator's."""
+    lines = (ROOT / "tests/fixtures/evaluator_check/signoff_values.csv").read_text().splitlines()
+    values = {row["figure"]: float(row["value"]) for row in csv.DictReader(lines[1:])
+              if (row["sizing"], row["netlist"], row["bench"], row["corner"], row["seed"])
+              == ("seed", "literal", "wm", corner, "0")}
+    assert "write_margin" in values
+    return values
+
+
 # ----------------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------------
 
 def test_write_of_the_seed_at_tt_25_passes_in_both(tmp_path):
-    figures = run(tmp_path, "seed", SEED, "tt_25", ("wm", "wm_short"))
-    full, short = figures["wm"], figures["wm_short"]
+    full, short = signoff_wm("tt_25"), run(tmp_path, "seed", SEED, "tt_25", ("wm_short",))["wm_short"]
     assert write_holds(full) and short["write_decision"] >= 0
     assert short["write_level_limit"] == pytest.approx(106 * GRID, abs=1e-6)
 
 
 def test_write_of_the_seed_at_sf_m40_fails_at_vdd_in_both(tmp_path):
-    figures = run(tmp_path, "seed", SEED, "sf_m40", ("wm", "wm_short"))
-    full, short = figures["wm"], figures["wm_short"]
+    full, short = signoff_wm("sf_m40"), run(tmp_path, "seed", SEED, "sf_m40", ("wm_short",))["wm_short"]
     assert full["fails_at_vdd"] == 1 and full["write_margin"] == 0
     assert short["write_decision_vdd"] < 0 and short["write_decision"] < 0
 

@@ -276,6 +276,23 @@ def report(jobs, commits, candidates, wall_a, per_candidate, full, short, work, 
         for text in differ:
             lines.append(f"\nDiffers ({row}): {text}")
 
+    # a failed unit of (b) against the same run under signoff sim
+    printed = {key[:4] for key in signoff}
+    failed = [row for row in evaluate.read_table(work / "full.csv") if row["status"] == "failed"]
+    voided = sum((row["candidate"], row["bench"], row["corner"], row["seed"]) not in printed
+                 for row in failed)
+    lines += [
+        "",
+        f"Of the {len(failed)} units that failed in (b), signoff sim printed no figure for {voided} of",
+        "the same runs in (a).",
+    ]
+    reasons = {}
+    for row in failed:
+        reasons.setdefault(f"{row['bench']}: {row['message']}", []).append(
+            f"{row['candidate']} {row['corner']} seed {row['seed']}")
+    for reason, where in sorted(reasons.items()):
+        lines.append(f"- {reason} ({len(where)}: {', '.join(where)})")
+
     # cost of each stage of the search from the worker seconds
     full_kind = core_seconds_by_kind(work / "full.csv", work / "full.times.csv")
     short_kind = core_seconds_by_kind(work / "short.csv", work / "short.times.csv")
