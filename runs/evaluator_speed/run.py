@@ -113,14 +113,18 @@ def timing(path):
         sum(float(row["parse_s"]) > 0 for row in rows)
 
 
-def core_seconds_by_kind(table, times):
+def core_seconds_by_kind(table, times, by_bench=False):
     """Worker seconds (parse, run and post) of the nominal and the sampled
-    units of a stage."""
-    kinds = {row["key"]: "nominal" if row["seed"] == 0 else "sampled"
-             for row in evaluate.read_table(table)}
-    spent = {"nominal": 0.0, "sampled": 0.0}
+    units of a stage, and of each bench with by_bench."""
+    kinds = {}
+    for row in evaluate.read_table(table):
+        kind = "nominal" if row["seed"] == 0 else "sampled"
+        kinds[row["key"]] = (row["bench"], kind) if by_bench else kind
+    spent = {}
     for row in csv.DictReader(open(times)):
-        spent[kinds[row["key"]]] += sum(float(row[key]) for key in ("parse_s", "run_s", "post_s"))
+        key = kinds[row["key"]]
+        spent[key] = spent.get(key, 0.0) + sum(float(row[name])
+                                               for name in ("parse_s", "run_s", "post_s"))
     return spent
 
 
@@ -296,6 +300,23 @@ def report(jobs, commits, candidates, wall_a, per_candidate, full, short, work, 
     # cost of each stage of the search from the worker seconds
     full_kind = core_seconds_by_kind(work / "full.csv", work / "full.times.csv")
     short_kind = core_seconds_by_kind(work / "short.csv", work / "short.times.csv")
+    lines += [
+        "",
+        "Worker seconds per candidate of each bench, nominal and sampled:",
+        "",
+        "| Bench | (b) nominal | (b) sampled | (c) nominal | (c) sampled |",
+        "|---|---|---|---|---|",
+    ]
+    full_bench = core_seconds_by_kind(work / "full.csv", work / "full.times.csv", True)
+    short_bench = core_seconds_by_kind(work / "short.csv", work / "short.times.csv", True)
+    for bench in BENCHES:
+        short_name = evaluate.SHORT.get(bench, bench)
+        cells = [full_bench.get((bench, kind), 0) / count for kind in ("nominal", "sampled")]
+        cells += [short_bench.get((short_name, kind), 0) / count for kind in ("nominal", "sampled")]
+        name = bench if short_name == bench else f"{bench} ({short_name} in c)"
+        lines.append(f"| {name} | " + " | ".join(f"{value:.0f}" for value in cells) + " |")
+    lines += ["", f"Mean simulation per unit in (b): {times_b['run_s'] / full[1]:.1f} s."]
+
     screen = short_kind["nominal"] / count
     corners = full_kind["nominal"] / count
     sampled = short_kind["sampled"] / count

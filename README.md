@@ -393,7 +393,8 @@ process and candidate with the most units left.
 
 A new candidate's netlists are written, with sizes as numbers as in
 `cells/`, and the process reads the deck again (`remcirc`, `source`),
-which takes 0.3 to 0.5 s. Sizes set by `alterparam` on the netlists whose
+which takes 0.54 s on average (`runs/evaluator_speed/report.md`). Sizes
+set by `alterparam` on the netlists whose
 sizes are parameters would be cheaper to apply, but ngspice then draws
 other mismatch values for the same seed and picks another model bin at a
 bin edge: the seed's hold current at ff_85 reads 0.387 nA against
@@ -455,6 +456,42 @@ corner.
 | halfsel | sf_m40 |
 | rbl | ss_m40 |
 | leak | ff_85 |
+
+### 5.4 Checks and speed
+
+`runs/evaluator_check/report.md` compares every figure of the evaluator
+with `signoff sim --schematic` for the seed and the write probe, at tt_25,
+sf_m40 and ff_85, nominal and on sample 1, for every bench: all 487
+nominal figures and all 487 figures of sample 1 agree within 0.5 % or
+1 mV. signoff's values are the fixture
+`tests/fixtures/evaluator_check/signoff_values.csv`, and
+`tests/test_evaluator_check.py` runs the snm bench live at sf_m40 against
+it. `tests/test_evaluate.py` runs a candidate after another candidate and
+sample in the same processes and alone in new ones, and requires equal
+figures.
+
+`runs/evaluator_speed/report.md` measures, on the same six cores, eight
+candidates with every bench at all 11 corners and on 20 samples at sf_m40.
+It is summarised in the table below.
+
+| Stage | Core-s per candidate | Against (a) |
+|---|---|---|
+| (a) `signoff sim`, one candidate at a time | 2144 | 1 |
+| (b) evaluator, full benches | 1710 | 1.25 |
+| (c) evaluator, short forms at the start corners and 20 samples at sf_m40 | 680 | 3.15 |
+
+Stage (c) misses the target of 10 times. Its 20 samples cost 637 of its
+680 core-s per candidate, and the rbl and halfsel benches, which have no
+short form, take 379 and 132 core-s of them. The screen at the start
+corners costs 36 core-s per candidate, and the full benches at all 11
+corners 651. The short forms gave the full benches' decision at every
+point that both ran (184 write and 160 retention points). A parse, the
+start of a process or the reading of a deck for a new candidate, takes
+0.54 s on average, against a mean of 8.9 s of simulation a unit in (b).
+At these costs the plan's budget of 2 hours on 8 cores (57 600 core-s)
+screens about 1580 candidates, or about 84 if each also ran at all 11
+corners, so the search samples only the few that meet every row at all
+corners.
 
 ## 6. Faults
 
