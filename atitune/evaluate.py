@@ -624,13 +624,13 @@ def evaluate(units, table, folder, jobs=1, write_limit=None, progress=True):
         key = unit.key(digests)
         if key not in done:
             alike.setdefault(key, []).append(unit)
-    todo = [group[0] for group in alike.values()]
-    if not todo:
+    remaining = [group[0] for group in alike.values()]
+    if not remaining:
         return 0
 
     new = not table.exists() or table.stat().st_size == 0
     new_times = not times.exists() or times.stat().st_size == 0
-    meter = Progress(len(todo)) if progress else None
+    meter = Progress(len(remaining)) if progress else None
     with open(table, "a", newline="") as out, open(times, "a", newline="") as clock:
         writer = csv.DictWriter(out, COLUMNS)
         timer = csv.DictWriter(clock, TIME_COLUMNS)
@@ -653,21 +653,21 @@ def evaluate(units, table, folder, jobs=1, write_limit=None, progress=True):
         if jobs <= 1:
             worker = Worker(folder / "worker_0", write_limit)
             try:
-                for unit in todo:
+                for unit in remaining:
                     record(0, unit, worker.run(unit))
             finally:
                 worker.close()
         else:
-            _pool(todo, folder, jobs, write_limit, record)
-    return len(todo)
+            _pool(remaining, folder, jobs, write_limit, record)
+    return len(remaining)
 
 
-def _pool(todo, folder, jobs, write_limit, record):
+def _pool(remaining, folder, jobs, write_limit, record):
     """Each idle worker takes the next unit of a session that it holds,
     the candidate that the session has loaded first, or else a unit of the
     session and candidate with the most units left."""
     waiting = {}
-    for unit in todo:
+    for unit in remaining:
         waiting.setdefault((unit.session_key, unit.candidate.digest), deque()).append(unit)
     context = multiprocessing.get_context("fork")
     results = context.Queue()
