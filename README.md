@@ -372,7 +372,7 @@ with `--short` the short forms `wm_short` and `retention_short` in place of
 
 | Column | Content |
 |---|---|
-| `key` | Digest of the candidate's sizes and models, the bench, corner and seed, and the bench's deck, control scripts and post code |
+| `key` | Digest of the candidate's sizes and models, the bench, corner and seed, and the bench's deck, control scripts, netlist templates and post code |
 | `candidate`, `bench`, `corner`, `seed` | The unit of work; seed 0 is the nominal run |
 | `status` | `ok`, or `failed` for a unit without figures |
 | `figure`, `value` | One figure a row, as the bench and its post script print it |
@@ -394,12 +394,11 @@ process and candidate with the most units left.
 A new candidate's netlists are written, with sizes as numbers as in
 `cells/`, and the process reads the deck again (`remcirc`, `source`),
 which takes 0.54 s on average (`runs/evaluator_speed/report.md`). Sizes
-set by `alterparam` on the netlists whose
-sizes are parameters would be cheaper to apply, but ngspice then draws
-other mismatch values for the same seed and picks another model bin at a
-bin edge: the seed's hold current at ff_85 reads 0.387 nA against
-0.532 nA, because its pull-up length of 0.18 um lies on a bin edge
-(`runs/evaluator_check/report.md`). A unit then sets `sample_seed` (or
+set by `alterparam` on the netlists whose sizes are parameters would be
+cheaper to apply, but ngspice then draws other mismatch values for the
+same seed and picks another model bin at a bin edge: the seed's hold
+current at ff_85 reads 0.387 nA against 0.532 nA, because its pull-up
+length of 0.18 um lies on a bin edge (`runs/evaluator_check/report.md`). A unit then sets `sample_seed` (or
 unsets it for a nominal run) and the deck's temperature parameter, and
 sources `benches/reset.ngs` and the bench's control script. The
 temperature is a parameter of `.temp`, because a reset restores the deck's
