@@ -38,11 +38,16 @@ class Margin:
     """Side of the largest square in each lobe, in V.
 
     q1 is the lobe of the stored 1 (Q high, QB low) and q0 the other.
-    A cell whose curves cross once has no lobes: both are 0 and
-    bistable is False."""
+    Curves that cross five times or more have lobes of the two kinds in
+    turn from the stored 1, and q1 is then the smallest of those that
+    face the way of the stored 1's (the first, third and so on) and q0
+    the smallest of the others. A cell whose curves cross once has no
+    lobes, so both are 0 and bistable is False. crossings counts the
+    points where the curves cross."""
     q1: float
     q0: float
     bistable: bool
+    crossings: int
 
     @property
     def snm(self):
@@ -76,6 +81,14 @@ def interpolate(xs, ys, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def zero(xs, values, change):
+    """x where values, linear between xs, pass zero within one sign change."""
+    before, after = change
+    x0, x1 = xs[before], xs[after]
+    r0, r1 = values[before], values[after]
+    return x0 - r0 * (x1 - x0) / (r1 - r0)
+
+
 def sign_changes(values):
     """(i, j) for each pair of neighbouring nonzero values of opposite
     sign. Exact zeros carry no sign and are stepped over."""
@@ -88,6 +101,28 @@ def sign_changes(values):
             changes.append((last_index, index))
         last, last_index = sign, index
     return changes
+
+
+def check_count(count, name):
+    """Refuse an even number of crossings.
+
+    The recorded node of a cell stays between ground and the rail, but
+    for leakage, well inside the sweep. With f the left curve and g the
+    right one, g(f(x)) - x is then positive with QB forced 50 mV below
+    ground and negative with QB forced 50 mV above the rail, so the
+    curves of a cell cross an odd number of times. An even count comes
+    only from curves that leave the sweep, which no cell draws."""
+    if count % 2 == 0:
+        raise SnmError(f"{name}: the curves cross {count} times")
+
+
+def margin_of(lobes):
+    """Margin of the lobes between neighbouring crossings, in rising QB."""
+    # Curves that cross five times or more hold a third state or more
+    # between the stored 1 and 0. Noise that closes any one lobe merges
+    # a stable crossing with an unstable one and loses a state, so every
+    # lobe counts and the SNM is the smallest of them.
+    return Margin(min(lobes[0::2]), min(lobes[1::2]), True, len(lobes) + 1)
 
 
 # ----------------------------------------------------------------------
@@ -121,38 +156,60 @@ def rotated_axis(butterfly):
     gap = [interpolate(lu, lv, u) - interpolate(ru, rv, u) for u in grid]
 
     changes = sign_changes(gap)
+    check_count(len(changes), butterfly.name)
     if len(changes) == 1:
-        return Margin(0.0, 0.0, False)
-    if len(changes) != 3:
-        raise SnmError(f"{butterfly.name}: the curves cross {len(changes)} times")
+        return Margin(0.0, 0.0, False, 1)
 
-    # lobes lie between the first and second, and second and third crossings
+    # a lobe lies between each two neighbouring crossings
     lobes = []
     for (_, start), (end, _) in zip(changes, changes[1:]):
         lobes.append(max(abs(value) for value in gap[start:end + 1]) / math.sqrt(2))
-    return Margin(lobes[0], lobes[1], True)
+    return margin_of(lobes)
 
 
 # ----------------------------------------------------------------------
 # Square search
 # ----------------------------------------------------------------------
 
+def corners_of(fx, fy, gy):
+    """x at the corners of g(f(x)): the points of f, and the x at which f
+    passes a point of g."""
+    xs = list(fx)
+    for x0, x1, y0, y1 in zip(fx, fx[1:], fy, fy[1:]):
+        if y0 == y1:
+            continue
+        low, high = sorted((y0, y1))
+        for y in gy[bisect.bisect_right(gy, low):bisect.bisect_left(gy, high)]:
+            xs.append(x0 + (y - y0) * (x1 - x0) / (y1 - y0))
+    return xs
+
+
 def crossings(butterfly):
     """(QB, Q) where the curves cross: zeros of g(f(x)) - x, with f the
     left curve and g the right one."""
     fx, fy = [p[0] for p in butterfly.left], [p[1] for p in butterfly.left]
     gy, gx = [p[0] for p in butterfly.right], [p[1] for p in butterfly.right]
+
+    def residue(x):
+        return interpolate(gy, gx, interpolate(fx, fy, x)) - x
+
     steps = max(2, round((fx[-1] - fx[0]) / SQUARE_STEP))
     xs = [fx[0] + (fx[-1] - fx[0]) * k / steps for k in range(steps + 1)]
-    residue = [interpolate(gy, gx, interpolate(fx, fy, x)) - x for x in xs]
+    values = [residue(x) for x in xs]
+    found = [zero(xs, values, change) for change in sign_changes(values)]
 
-    points = []
-    for before, after in sign_changes(residue):
-        x0, x1 = xs[before], xs[after]
-        r0, r1 = residue[before], residue[after]
-        x = x0 - r0 * (x1 - x0) / (r1 - r0)
-        points.append((x, interpolate(fx, fy, x)))
-    return points
+    # Two crossings within one step of the grid leave no sign change on
+    # it. The residue is straight between its corners, so with them added
+    # every crossing shows, and the crossings are taken from there when
+    # the grid missed some. The search then sees the lobes that the
+    # rotated axes see.
+    fine = sorted(list(zip(xs, values)) + [(x, residue(x)) for x in corners_of(fx, fy, gy)
+                                           if xs[0] < x < xs[-1]])
+    fine, fine_values = [x for x, _ in fine], [value for _, value in fine]
+    changes = sign_changes(fine_values)
+    if len(changes) != len(found):
+        found = [zero(fine, fine_values, change) for change in changes]
+    return [(x, interpolate(fx, fy, x)) for x in found]
 
 
 def sliding(values, width, pick):
@@ -235,16 +292,14 @@ def square_search(butterfly, step=SQUARE_STEP):
     check_curve(butterfly.left, f"{butterfly.name} left curve")
     check_curve(butterfly.right, f"{butterfly.name} right curve")
     points = crossings(butterfly)
+    check_count(len(points), butterfly.name)
     if len(points) == 1:
-        return Margin(0.0, 0.0, False)
-    if len(points) != 3:
-        raise SnmError(f"{butterfly.name}: the curves cross {len(points)} times")
+        return Margin(0.0, 0.0, False, 1)
 
-    # crossings in rising QB: the stored 1, the middle point, the stored 0
-    stored_one, middle, stored_zero = points
-    q1 = largest_square(butterfly, stored_one, middle, upper=True, step=step)
-    q0 = largest_square(butterfly, middle, stored_zero, upper=False, step=step)
-    return Margin(q1, q0, True)
+    # crossings in rising QB from the stored 1, whose lobe is the upper one
+    lobes = [largest_square(butterfly, start, end, upper=index % 2 == 0, step=step)
+             for index, (start, end) in enumerate(zip(points, points[1:]))]
+    return margin_of(lobes)
 
 
 # ----------------------------------------------------------------------

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from atitune import post
+from atitune import ROOT, post
 from atitune.readers import PostError
-from atitune.snm import (Butterfly, interpolate, main, read_butterfly, rotated_axis, snm_figures,
-                         square_search)
+from atitune.snm import (SQUARE_STEP, Butterfly, interpolate, main, read_butterfly, rotated_axis,
+                         snm_figures, square_search)
 
 sys.path.insert(0, str(Path(__file__).parent))
 import spice  # noqa: E402
@@ -137,6 +137,185 @@ def test_rise_just_past_the_noise_tolerance(rise, refused):
                 method(curves)
         else:
             assert method(curves).bistable
+
+
+# ----------------------------------------------------------------------
+# Five crossings or more
+# ----------------------------------------------------------------------
+
+# Hold butterfly of rail 4 (0.325 V) of the first pass of benches/retention.sp
+# at fs_85, gmin 1e-15, on the schematic of tests/cases/sizing_five_crossings.toml,
+# as atitune evaluate and a standalone run of the deck wrote it on 99463eb.
+# The cell holds a third state on the diagonal, with tiny lobes either side.
+FIVE_CROSSINGS = ROOT / "tests/cases/hold_five_crossings.txt"
+
+# Its lobes by the rotated axes in rising QB, in V
+FIVE_LOBES = (1.36224e-3, 1.52685e-5, 1.52685e-5, 1.36224e-3)
+
+
+def staircase(a, b, c, d, p, q, width=1e-6):
+    """Two-step curves on a 1 V rail that cross five times.
+
+    The left curve falls from Q = 1 to c at QB = a and to 0 at QB = b,
+    and the right curve from QB = 1 to d at Q = p and to 0 at Q = q,
+    each step over width. With sharp steps, a < d < b and p < c < q
+    they cross at (0, 1), (a, q), (d, c), (b, p) and (1, 0), and each
+    lobe is a rectangle whose shorter side is the side of its square:
+    min(a, 1 - q), min(d - a, q - c), min(b - d, c - p) and
+    min(1 - b, p)."""
+    left = [(-0.05, 1.0), (a, 1.0), (a + width, c), (b, c), (b + width, 0.0), (1.05, 0.0)]
+    right = [(-0.05, 1.0), (p, 1.0), (p + width, d), (q, d), (q + width, 0.0), (1.05, 0.0)]
+    return Butterfly(left, right, "staircase")
+
+
+# (a, b, c, d, p, q) and the lobes of sharp steps in rising QB
+STAIRCASES = {
+    "first smallest": ((0.1, 0.75, 0.5, 0.4, 0.3, 0.7), (0.1, 0.2, 0.2, 0.25)),
+    "last smallest":  ((0.25, 0.9, 0.5, 0.4, 0.3, 0.7), (0.25, 0.15, 0.2, 0.1)),
+    "inner lower":    ((0.25, 0.75, 0.5, 0.4, 0.3, 0.7), (0.25, 0.15, 0.2, 0.25)),
+    "inner upper":    ((0.25, 0.75, 0.5, 0.4, 0.42, 0.7), (0.25, 0.15, 0.08, 0.25)),
+}
+
+
+@pytest.mark.parametrize("case", STAIRCASES)
+def test_smallest_lobe_of_five_by_hand(case):
+    sizes, lobes = STAIRCASES[case]
+    margin = rotated_axis(staircase(*sizes))
+    assert margin.bistable and margin.crossings == 5
+    assert margin.q1 == pytest.approx(min(lobes[0::2]), abs=1e-5)
+    assert margin.q0 == pytest.approx(min(lobes[1::2]), abs=1e-5)
+    assert margin.snm == pytest.approx(min(lobes), abs=1e-5)
+
+
+@pytest.mark.parametrize("case", STAIRCASES)
+def test_square_search_takes_the_same_lobes(case):
+    # The search places its crossings on a 0.1 mV grid, so it needs
+    # steps no steeper than a cell's. Over 20 mV the two methods agree
+    # within 0.2 mV, and the smallest lobe stays the one by hand.
+    sizes, lobes = STAIRCASES[case]
+    curves = staircase(*sizes, width=0.02)
+    diagonal, square = rotated_axis(curves), square_search(curves)
+    assert diagonal.crossings == square.crossings == 5
+    assert square.q1 == pytest.approx(diagonal.q1, abs=2 * SQUARE_STEP)
+    assert square.q0 == pytest.approx(diagonal.q0, abs=2 * SQUARE_STEP)
+    smallest = lobes.index(min(lobes))
+    assert (diagonal.q1 < diagonal.q0) == (smallest % 2 == 0)
+    assert (square.q1 < square.q0) == (smallest % 2 == 0)
+
+
+@pytest.mark.parametrize("c, crossings", [(0.7002, 3), (0.6998, 5)])
+def test_inner_pair_just_past_its_appearance(c, crossings):
+    # With the left curve's middle step just above q the curves cross three
+    # times and the lobes are the two outer ones. Just below, a pair of
+    # crossings and a lobe of 0.2 mV appear, which sets the SNM.
+    margin = rotated_axis(staircase(0.25, 0.75, c, 0.4, 0.3, 0.7))
+    assert margin.crossings == crossings
+    if crossings == 3:
+        assert margin.snm > 0.2
+    else:
+        assert margin.snm == pytest.approx(0.7 - c, abs=1e-5)
+
+
+def paused(start, length):
+    """Steep symmetric inverters whose left curve pauses for length, start
+    past their middle crossing at QB = 0.50003125 V. Along the pause the
+    right curve falls 0.2 V a volt, so it meets the left one again 25
+    times start past the middle, and once more 1.04 times length past it."""
+    middle = 0.50003125
+    pause = middle + start
+    level = 1 - 5 * (pause - 0.40003)
+    end = pause + length
+    left = [(-0.05, 1.0), (0.40003, 1.0), (pause, level), (end, level),
+            (end + level / 5, 0.0), (1.05, 0.0)]
+    right = [(-0.05, 1.0), (0.4, 1.0), (0.6, 0.0), (1.05, 0.0)]
+    return Butterfly(left, right, "paused")
+
+
+@pytest.mark.parametrize("start, length", [(2e-6, 60e-6), (8e-6, 400e-6)])
+def test_pair_within_one_step_of_the_square_grid(start, length):
+    # With a pause of 60 uV the middle three crossings lie between 0.5000
+    # and 0.5001 V, inside one step of the search grid, which then shows a
+    # single sign change there, and the search would take the lobes of
+    # 0.4 V outside them. With 400 uV the grid sees all three. Both ways
+    # the search finds five crossings and agrees with the rotated axes on
+    # the lobes of some 10 uV between them.
+    curves = paused(start, length)
+    diagonal, square = rotated_axis(curves), square_search(curves)
+    assert diagonal.crossings == square.crossings == 5
+    assert diagonal.snm < SQUARE_STEP
+    assert abs(diagonal.snm - square.snm) < SQUARE_STEP
+
+
+@pytest.mark.parametrize("method", [rotated_axis, square_search])
+def test_five_crossings_of_the_retention_bench(method):
+    margin = method(read_butterfly(FIVE_CROSSINGS))
+    assert margin.bistable and margin.crossings == 5
+    if method is rotated_axis:
+        assert margin.q1 == pytest.approx(min(FIVE_LOBES[0::2]), rel=1e-4)
+        assert margin.q0 == pytest.approx(min(FIVE_LOBES[1::2]), rel=1e-4)
+    else:
+        # the inner lobes are below one step of the search grid
+        assert margin.snm == 0.0
+        assert margin.q1 == margin.q0 == 0.0
+
+
+def test_five_crossings_give_the_rail_script(tmp_path):
+    out = tmp_path / "rail_snm.ngs"
+    assert main([str(FIVE_CROSSINGS), str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines == ["*ng_script", "let rail_snm = 1.52685e-05", "let rail_bistable = 1"]
+
+
+def test_five_crossings_in_the_snm_post(tmp_path):
+    for bias in ("hold", "read"):
+        (tmp_path / f"{bias}.txt").write_text(FIVE_CROSSINGS.read_text())
+    figures = snm_figures(tmp_path)
+    assert figures["hold_monostable"] == figures["read_monostable"] == 0
+    assert figures["hold_snm"] == pytest.approx(1.52685e-5, rel=1e-4)
+    assert figures["snm_method_gap"] < SQUARE_STEP
+
+
+@pytest.mark.parametrize("method", [rotated_axis, square_search])
+@pytest.mark.parametrize("low_end, count", [(-0.1, 2), (-0.04, 3)])
+def test_even_count_is_refused(method, low_end, count):
+    # A right curve that ends 100 mV below ground with Q at the rail
+    # leaves the sweep, and the crossing of the stored 1 is lost. One that
+    # ends 40 mV below ground stays in it.
+    right = inverter([(-0.05, 1.0), (0.4, 0.95), (0.6, 0.05), (0.95, low_end), (1.05, low_end)])
+    curves = Butterfly([(x, LEFT(x)) for x in FORCED], [(y, right(y)) for y in FORCED])
+    if count % 2:
+        assert method(curves).crossings == count
+    else:
+        with pytest.raises(PostError, match=f"cross {count} times"):
+            method(curves)
+
+
+@pytest.mark.parametrize("method", [rotated_axis, square_search])
+def test_four_crossings_are_refused(method):
+    # the staircase with its right curve's low end out of the sweep
+    curves = staircase(0.25, 0.75, 0.5, 0.4, 0.3, 0.7, width=0.02)
+    curves.right[-2:] = [(0.72, -0.1), (1.05, -0.1)]
+    with pytest.raises(PostError, match="cross 4 times"):
+        method(curves)
+
+
+def test_truncated_five_crossing_file_fails(tmp_path):
+    # cut at a forced level of 0.3 V, before the stored 0
+    path = tmp_path / "rail_4"
+    path.write_text("\n".join(FIVE_CROSSINGS.read_text().splitlines()[:71]) + "\n")
+    with pytest.raises(PostError, match="rail_4"):
+        rotated_axis(read_butterfly(path))
+    assert main([str(path), str(tmp_path / "rail_snm.ngs")]) == 1
+    assert not (tmp_path / "rail_snm.ngs").exists()
+
+
+def test_garbled_five_crossing_file_fails(tmp_path):
+    path = tmp_path / "rail_4"
+    lines = FIVE_CROSSINGS.read_text().splitlines()
+    lines[60] = lines[60].replace("e-01", "e-0l", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(PostError, match="rail_4:61"):
+        read_butterfly(path)
 
 
 # ----------------------------------------------------------------------

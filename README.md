@@ -101,7 +101,13 @@ every corner position on a 0.1 mV grid between the crossings that bound
 the lobe. Each figure is the smaller lobe of the rotated-axis method,
 and the `_square` figure the smaller lobe of the search. Curves that cross once are a
 monostable cell, whose SNM is 0 V with `*_monostable = 1`. Curves that
-cross no times, twice, or four times or more void the run.
+cross five times or more hold a third state between the stored 1 and 0,
+with a lobe between each two neighbouring crossings. Noise that closes
+any of them loses a state, so the SNM is the smallest lobe by each
+method. The lobes face the way of the stored 1's lobe and the stored 0's
+in turn, and `*_q1` and `*_q0` are the smallest of each kind. The
+recorded node of a cell stays inside the sweep, so its curves cross an
+odd number of times, and an even count voids the run.
 
 The retention bench holds the cell rail, the n-well, RBL, RWLB and X at a
 lowered rail with the word lines at 0 V, and takes the hold butterfly at
