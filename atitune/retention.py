@@ -46,8 +46,9 @@ def failing_below(tried, floor, rail):
 
 def falling(tried, tolerance=SNM_AGREEMENT):
     """Pairs of rails tried, lower first, whose SNM falls as the rail rises.
-    The hold SNM rises with the rail, so such a pair marks curves that
-    ngspice did not converge."""
+    The hold SNM of a cell whose curves cross three times or once rises
+    with the rail, so such a pair marks curves that ngspice did not
+    converge."""
     ordered = sorted(tried)
     return [(low, high) for low, high in zip(ordered, ordered[1:])
             if high[1] < low[1] - tolerance]
@@ -72,27 +73,33 @@ class Pass:
 def bisection(folder, log, prefix, floor, may_be_unread=False):
     """One pass of the bench from its log and curves."""
     path = Path(folder) / log
-    tried, unread = [], []
+    tried, unread, multiple = [], [], []
     for index, (count, rail, snm, flag) in enumerate(read_columns(path, 4)):
         if count != index:
             raise PostError(f"{path.name}: rail {index} is listed as {count:g}")
         try:
-            again = rotated_axis(read_butterfly(Path(folder) / f"{prefix}{index}")).snm
+            margin = rotated_axis(read_butterfly(Path(folder) / f"{prefix}{index}"))
         except SnmError:
             if not (may_be_unread and snm == UNREAD and flag == UNREAD):
                 raise
             unread.append(rail)
             tried.append((rail, snm))
             continue
-        if abs(again - snm) > SNM_AGREEMENT:
-            raise PostError(f"{prefix}{index}: SNM {again:g} V from the curves, "
+        if abs(margin.snm - snm) > SNM_AGREEMENT:
+            raise PostError(f"{prefix}{index}: SNM {margin.snm:g} V from the curves, "
                             f"{snm:g} V in {path.name}")
+        if margin.crossings > 3:
+            multiple.append(rail)
         tried.append((rail, snm))
 
     rail = retention_rail(tried, floor)
     if len(tried) != RAILS_TRIED:
         raise PostError(f"{path.name}: {len(tried)} rails, expected {RAILS_TRIED}")
-    read = [(level, snm) for level, snm in tried if level not in unread]
+    # Near the rails at which the curves gain or lose a pair of
+    # crossings, the smallest lobe shrinks to nothing, so the SNM of
+    # curves that cross five times or more can fall as the rail rises.
+    # Such rails are left out of the search for unconverged curves.
+    read = [(level, snm) for level, snm in tried if level not in unread + multiple]
     return Pass(rail, [level for level, _ in tried].index(rail),
                 failing_below(tried, floor, rail), unread, falling(read))
 

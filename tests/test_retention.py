@@ -10,7 +10,10 @@ import pytest
 from atitune import ROOT, post
 from atitune.corners import PARAMS
 from atitune.readers import PostError
-from atitune.retention import failing_below, retention_figures, retention_rail
+from atitune.netlist import render
+from atitune.retention import (SHORT_RAILS, failing_below, retention_figures, retention_rail,
+                               retention_short_figures)
+from atitune.sizing import load
 from atitune.snm import interpolate, read_butterfly, rotated_axis, snm_figures
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -332,6 +335,106 @@ def test_snm_falling_with_the_rail_drops_the_move(tmp_path, capsys, weak, printe
             capsys.readouterr().err
 
 
+# ----------------------------------------------------------------------
+# Rails whose curves cross five times
+# ----------------------------------------------------------------------
+
+# Hold butterfly of the first pass at 0.325 V, fs_85, that crosses five
+# times (tests/test_snm.py gives its source), and its SNM as logged
+FIVE_CROSSINGS = ROOT / "tests/cases/hold_five_crossings.txt"
+FIVE_SNM = 1.52685e-05
+
+# Two-step cell on a 1 V rail that crosses five times, scaled with the
+# rail as the cells above (tests/test_snm.py works out its lobes). Its
+# smallest lobe, 0.133 times the rail, is an inner one.
+STAIRS_LEFT  = [(0, 1.0), (0.25, 1.0), (0.27, 0.5), (0.75, 0.5), (0.77, 0.0), (1, 0.0)]
+STAIRS_RIGHT = [(0, 1.0), (0.3, 1.0), (0.32, 0.4), (0.7, 0.4), (0.72, 0.0), (1, 0.0)]
+
+
+def failing_rail(folder, log, floor):
+    """Index and rail of the first rail of a log that failed."""
+    for line in (Path(folder) / log).read_text().splitlines():
+        index, rail, snm, _ = line.split()
+        if float(snm) < floor:
+            return int(index), float(rail)
+    raise AssertionError(f"{log}: no rail failed")
+
+
+@pytest.mark.parametrize("log, prefix", [("retention.txt", "rail_"),
+                                         ("retention_low_gmin.txt", "low_gmin_rail_")])
+def test_five_crossings_fail_the_rail_and_the_search_goes_on(tmp_path, log, prefix):
+    first, second = write_bench(tmp_path, floor=0.1)
+    expected = {"retention.txt": first, "retention_low_gmin.txt": second}
+    index, rail = failing_rail(tmp_path, log, 0.1)
+    (tmp_path / f"{prefix}{index}").write_text(FIVE_CROSSINGS.read_text())
+    edit_log(tmp_path / log, index, {2: f"{FIVE_SNM:.6g}", 3: "1"})
+
+    figures = retention_figures(tmp_path)
+    assert figures["vdd_ret"] == pytest.approx(first)
+    assert figures["vdd_ret_low_gmin"] == pytest.approx(second)
+    assert figures["gmin_move_mv"] == pytest.approx(1000 * (first - second), abs=1e-3)
+    assert expected[log] > rail
+
+
+def test_truncated_five_crossing_rail_voids_the_first_pass(tmp_path):
+    write_bench(tmp_path, floor=0.1)
+    index, _ = failing_rail(tmp_path, "retention.txt", 0.1)
+    lines = FIVE_CROSSINGS.read_text().splitlines()
+    (tmp_path / f"rail_{index}").write_text("\n".join(lines[:71]) + "\n")
+    edit_log(tmp_path / "retention.txt", index, {2: f"{FIVE_SNM:.6g}", 3: "1"})
+    with pytest.raises(PostError, match=f"rail_{index}"):
+        retention_figures(tmp_path)
+
+
+# The same with a middle step of the right curve 0.23 wide, whose inner
+# lobe of 0.054 times the rail is the smallest
+NARROW_RIGHT = [(0, 1.0), (0.3, 1.0), (0.32, 0.4), (0.55, 0.4), (0.57, 0.0), (1, 0.0)]
+
+# Symmetric cells with a gain of 1.5 and 1.2 in the middle, whose curves
+# cross three times, with SNMs of 0.099 and 0.040 times the rail
+GAIN_15 = [(0, 1.0), (0.3, 0.8), (0.7, 0.2), (1, 0.0)]
+GAIN_12 = [(0, 1.0), (0.3, 0.74), (0.7, 0.26), (1, 0.0)]
+
+
+@pytest.mark.parametrize("crossings, printed", [(5, True), (3, False)])
+def test_fall_between_five_crossing_rails_keeps_the_move(tmp_path, capsys, crossings, printed):
+    # Rails 5 and 7 of the second pass (0.1375 V and 0.146875 V) fail at a
+    # floor of 60 mV whichever cell they hold, so the bisection stays the
+    # same. Their SNM falls as the rail rises with either pair of cells.
+    # The two-step cells cross five times, as cells do near the rails at
+    # which a pair of crossings appears, and the fall marks nothing. The
+    # others cross three times, and the fall marks unconverged curves.
+    cells = {5: (STAIRS_LEFT, STAIRS_RIGHT), 7: (STAIRS_LEFT, NARROW_RIGHT)} if crossings == 5 \
+        else {5: (GAIN_15, GAIN_15), 7: (GAIN_12, GAIN_12)}
+    _, second = write_bench(tmp_path, floor=0.06, cells_at=cells)
+    rails = [line.split()[1] for line in (tmp_path / "retention_low_gmin.txt").read_text().splitlines()]
+    assert [rails[5], rails[7]] == ["0.1375", "0.146875"]
+    margins = [rotated_axis(read_butterfly(tmp_path / f"low_gmin_rail_{index}")) for index in (5, 7)]
+    assert [margin.crossings for margin in margins] == [crossings, crossings]
+    assert margins[1].snm < margins[0].snm < 0.06
+
+    figures = retention_figures(tmp_path)
+    assert figures["vdd_ret_low_gmin"] == pytest.approx(second)
+    assert ("gmin_move_mv" in figures) == printed
+    if not printed:
+        assert "the SNM falls" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("index", [0, len(SHORT_RAILS) - 1])
+def test_short_form_reads_five_crossings(tmp_path, index):
+    (tmp_path / "retention_floor.txt").write_text("snm_ret 0.02\n")
+    (tmp_path / "retention_short.txt").write_text(
+        "\n".join(f"{number} {rail}" for number, rail in enumerate(SHORT_RAILS)) + "\n")
+    snm = {}
+    for number, rail in enumerate(SHORT_RAILS):
+        cell = (STAIRS_LEFT, STAIRS_RIGHT) if number == index else (STEEP, STEEP)
+        snm[number] = write_rail(tmp_path / f"short_rail_{number}", rail, *cell)
+    figures = retention_short_figures(tmp_path)
+    name = f"hold_snm_{round(1000 * SHORT_RAILS[index])}mv"
+    assert figures[name] == pytest.approx(snm[index])
+    assert figures["retention_decision"] == pytest.approx(min(snm.values()) - 0.02)
+
+
 def test_missing_second_pass_voids_the_run(tmp_path):
     write_bench(tmp_path, floor=0.1)
     (tmp_path / "retention_low_gmin.txt").unlink()
@@ -384,6 +487,34 @@ def test_post_voids_a_run_without_its_floor(tmp_path):
 # ----------------------------------------------------------------------
 # Bench, and the rail found against direct SNM runs
 # ----------------------------------------------------------------------
+
+def test_bench_carries_on_past_five_crossings_at_fs_85(tmp_path):
+    # On the sources of 99463eb this run was void: the SNM script refused
+    # rail 4 and left no rail_snm.ngs to source.
+    sizing = load(ROOT / "tests/cases/sizing_five_crossings.toml")
+    cells = []
+    for cell in ("pd12t", "pd12t_pair"):
+        cells.append(tmp_path / f"{cell}.spice")
+        cells[-1].write_text(render(sizing, cell=cell))
+    folder = tmp_path / "retention"
+    spice.run_bench("retention", "fs_85", folder, cells=cells)
+
+    for log, prefix in (("retention.txt", "rail_"), ("retention_low_gmin.txt", "low_gmin_rail_")):
+        index, rail, snm, flag = (tmp_path / "retention" / log).read_text().splitlines()[4].split()
+        assert float(rail) == 0.325
+        assert float(snm) < 1e-4 and flag == "1"
+        assert rotated_axis(read_butterfly(folder / f"{prefix}4")).crossings == 5
+
+    # the case file is this rail
+    case, fresh = read_butterfly(FIVE_CROSSINGS), read_butterfly(folder / "rail_4")
+    assert len(case.left) == len(fresh.left)
+    for ours, theirs in zip(case.left + case.right, fresh.left + fresh.right):
+        assert ours == pytest.approx(theirs, abs=1e-6)
+
+    figures = retention_figures(folder)
+    print(f"vdd_ret {figures['vdd_ret']:.6f} V, gmin move {figures['gmin_move_mv']} mV")
+    assert 0.325 < figures["vdd_ret"] < 0.4
+    assert figures["ret_snm"] >= FLOOR
 
 def test_rail_against_direct_snm_runs_at_fs_85(tmp_path):
     cells = [spice.extracted_cell()]

@@ -134,8 +134,11 @@ up and down then differ by tens of mV (`runs/retention_gmin/report.md`).
 In the gmin 1e-16 pass a curve pair that the SNM script cannot read
 therefore counts as a failing rail, and the search goes on. The post
 script prints neither `vdd_ret_low_gmin` nor the move for such a pass,
-nor the move for a pass whose SNM falls as the rail rises. An unreadable
-curve pair in the first pass voids the run.
+nor the move for a pass whose SNM falls as the rail rises. Rails whose
+curves cross five times or more are left out of that comparison,
+because near a rail at which a pair of crossings appears the smallest
+lobe shrinks to nothing. An unreadable curve pair in the first pass
+voids the run.
 
 The RBL bench places 16 extracted cells on one RBL. One row is selected,
 and the column's RWLB is low for every row. A kit pfet (1.0/0.15 um) in
