@@ -230,7 +230,8 @@ write 0).
 The post script finds the written and half-selected cells of each cycle
 from the line waveforms. A cycle starts 50 ps before its earliest edge
 and lasts t_cyc. A written cell becomes a victim again only t_res after
-its WWL falls, which is after the end of the sequence. `disturb` is the
+its WWL falls, which is after the start of cycle 2 for t_cyc up to 25.5 ns
+and after the end of the sequence at 10 ns. `disturb` is the
 largest excursion of a victim's Q or QB, over its victim cycles, from the
 level held at the start of its first one. `flips` counts the victim
 cycles at whose end the data, judged at 0.8 VDD, is not the data at their
@@ -243,6 +244,24 @@ half-select and 0 for a row one) with X of its row at the 50 % edge of the
 half-select (`worst_x_start`). The rising WWL of a row half-select kicks X
 above the rail before MD pulls it down, so X at those edges reads about
 1.1 V.
+
+The bench runs at any write cycle with t_wp held, as the write-timing
+study of the search needs. Its transients step at most 10 ps rounded up to
+a multiple of 2^-74 s. Sums of such steps are exact and run slightly ahead
+of the round edge and stop times. With a step of exactly 1e-11 s, each
+step above 29.8 ns falls short by a fixed fraction of an ulp. At a cycle
+of 20 ns the last point of a run then lay further below the stop time than
+the 100 ulp that ngspice takes as equal, and ngspice failed on the
+remaining step with "Timestep too small" (finding F4 of the Design review
+of the atitune plan, section 4). At the locked 10 ns the 71 runs of
+`signoff sim signoff/pd12t.toml halfsel` on the sources of 66347ba printed
+every figure of the same run on 99463eb unchanged. At cycles of 12.5 ns
+and 20 ns X of row 0 is back at its rail level when the column line of
+cycle 2 opens the victim in row 0, column 0. In `pytest -s
+tests/test_bench_timing.py` on the sources of 66347ba, that victim saw X
+at 0.9103 to 0.9106 V at 12.5 ns and at 0.9107 V at 20 ns at sf_m40, and
+the disturbance stayed 50.99 mV, the column half-selected stored 0 of
+cycle 1.
 
 In the sign-off run of the sources of 69d29f4 (71 runs of the bench on the
 pair schematic) no victim flipped. Without mismatch the largest
