@@ -103,9 +103,20 @@ def test_wm_runs_with_its_post(tmp_path, cycle):
     wm_figures(tmp_path)
 
 
-@pytest.mark.parametrize("cycle", CYCLES)
+# resolved.ngs takes a waveform that ends short of t_end for a failed run,
+# and ngspice ends a run within 100 ulp of its stop time
+ULP_SHORT = pytest.mark.xfail(strict=True, raises=SpiceError, reason=(
+    "At 17.5 ns the write waveform ends at 3.47499999999999968e-08 s, one ulp "
+    "(6.6e-24 s) before t_end = 3.475e-08 s, and resolved.ngs voids the run: "
+    "'error: write waveform ends at 3.475E-08 s, before t_end = 3.475E-08 s'. "
+    "At sf_m40 the seed's wm_short failed so at 14.5, 17.5, 18.5, 19.5, 20.5, "
+    "21.5 and 24.5 ns of 34 cycles from 10 to 25 ns."))
+
+
+@pytest.mark.parametrize("cycle", [*CYCLES, pytest.param("17.5 ns", marks=ULP_SHORT)])
 def test_wm_short_runs(tmp_path, cycle):
-    output = run_timed("wm", CYCLES[cycle], tmp_path, "wm_short.ngs",
+    t_cyc = {**CYCLES, "17.5 ns": 17.5e-9}[cycle]
+    output = run_timed("wm", t_cyc, tmp_path, "wm_short.ngs",
                        [("write_limit", limit("write_margin")[1])])
     printed(output, SHORT_FIGURES)
 
