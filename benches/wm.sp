@@ -17,18 +17,35 @@ XP rbl0 rwlb wla0 wlb0 rbl1 rwlb 0 0 0 wwl x q0 qb0 q1 qb1 vdd vss pd12t_pair
 .param pol    = 0
 .param narrow = 0
 .param static = 0
+.param other1 = 0
+.param other2 = 0
 
 * Each column line edge may come up to lead before and lag after the
 * matching WWL edge. The wide pulse rises lead early and falls lag late,
 * the narrow one rises lag late and falls lead early. A column line that
 * falls after WWL leaves the latch unresolved, so lag is 0.
-.param s_rise = {narrow*lag - (1 - narrow)*lead}
+.func rise(n) {n*lag - (1 - n)*lead}
+.param s_rise = {rise(narrow)}
 .param s_fall = {(1 - narrow)*lag - narrow*lead}
+.param t_on   = {t0 + s_rise - tedge/2}
+.param width  = {t_wp + s_fall - s_rise - tedge}
 
-* Writes to other rows of the same column pulse the column line again
-* every t_cyc, until t_res after this row's WWL has fallen.
-.param pulses = {ceil((t_wp + t_res - s_rise)/t_cyc)}
+* Writes to other rows of the same column pulse a column line of the
+* written cell every t_cyc, until t_res after this row's WWL has fallen.
+* other1 and other2 give the data of the two rewrites: at 0 a rewrite
+* repeats the written data on the written line, at 1 it carries the
+* other data on the other line. The offset keeps a rewrite that rises at
+* t_res from counting through rounding. The deck has sources for two
+* rewrites, and the control scripts stop where more fall before t_res.
+.func rewrites_of(n) {ceil((t_wp + t_res - rise(n))/t_cyc - 1e-6) - 1}
+.param rewrites = {rewrites_of(narrow)}
+.param data1    = {abs(pol - other1)}
+.param data2    = {abs(pol - other2)}
+.param level1   = {rewrites >= 1 ? vdd : 0}
+.param level2   = {rewrites >= 2 ? vdd : 0}
 
+.csparam bench_rewrites_0 = {rewrites_of(0)}
+.csparam bench_rewrites_1 = {rewrites_of(1)}
 .csparam bench_t0 = {t0}
 .csparam bench_t_wp = {t_wp}
 .csparam bench_t_res = {t_res}
@@ -45,14 +62,17 @@ VRBL0 rbl0 0 0
 VRBL1 rbl1 0 {vdd}
 VRWLB rwlb 0 {vdd}
 
-* The static and N-curve sweeps set static = 1, which holds the column
-* line at its write level. ngspice takes a DC value for the transient's
-* operating point too, so the lines carry none.
-VWWL  wwl  0 PULSE(0 {lvl} {t0 - tedge/2} {tedge} {tedge} {t_wp - tedge})
-VWLA  wla0 0 PULSE({static*vdd*(1 - pol)} {vdd*(1 - pol)} {t0 + s_rise - tedge/2} {tedge} {tedge}
-+ {t_wp + s_fall - s_rise - tedge} {t_cyc} {pulses})
-VWLB  wlb0 0 PULSE({static*vdd*pol} {vdd*pol} {t0 + s_rise - tedge/2} {tedge} {tedge}
-+ {t_wp + s_fall - s_rise - tedge} {t_cyc} {pulses})
+* Each column line is the write pulse and one pulse per rewrite in
+* series. The static and N-curve sweeps set static = 1, which holds the
+* written line at its write level. ngspice takes a DC value for the
+* transient's operating point too, so the lines carry none.
+VWWL  wwl    0      PULSE(0 {lvl} {t0 - tedge/2} {tedge} {tedge} {t_wp - tedge})
+VWLA  wla0   wla0_1 PULSE({static*vdd*(1 - pol)} {vdd*(1 - pol)} {t_on} {tedge} {tedge} {width})
+VWLA1 wla0_1 wla0_2 PULSE(0 {level1*(1 - data1)} {t_on + t_cyc} {tedge} {tedge} {width})
+VWLA2 wla0_2 0      PULSE(0 {level2*(1 - data2)} {t_on + 2*t_cyc} {tedge} {tedge} {width})
+VWLB  wlb0   wlb0_1 PULSE({static*vdd*pol} {vdd*pol} {t_on} {tedge} {tedge} {width})
+VWLB1 wlb0_1 wlb0_2 PULSE(0 {level1*data1} {t_on + t_cyc} {tedge} {tedge} {width})
+VWLB2 wlb0_2 0      PULSE(0 {level2*data2} {t_on + 2*t_cyc} {tedge} {tedge} {width})
 
 * N-curve probes on the stored 1, open (1e15 ohm) outside the N-curve
 VQF   qf   0 0

@@ -81,7 +81,9 @@ def test_write_level_between_the_grid_and_the_limit_fails_in_both(tmp_path):
     assert not write_holds(full) and short["write_decision"] < 0
     assert short["write_decision_vdd"] >= 0
 
-    late = [run for run in ("00", "01", "10", "11")
+    runs = [f"{pol}{narrow}_{sequence}" for pol in (0, 1) for narrow in (0, 1)
+            for sequence in ("ss", "so", "os", "oo")]
+    late = [run for run in runs
             if short[f"newdiff_at_t_res_limit{run}"] > 0 and short[f"write_decision_limit{run}"] < 0]
     assert late
     assert all(short[f"t_resolve_ns_limit{run}"] > 20 for run in late)

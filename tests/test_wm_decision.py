@@ -2,6 +2,8 @@
 # test_wm_decision.py   write decision of wm.sp on stored waveforms
 # ======================================================================
 
+import re
+
 import pytest
 
 from atitune import ROOT
@@ -107,9 +109,10 @@ def test_missing_decision_vector_fails(tmp_path):
 T_SETTLED = 0.45e-9
 
 
-def write_once(old, pol, folder):
+def write_once(old, pol, folder, sequence="none"):
     """Run wm_write.ngs on PWL sources that hold the old data at old V of
-    Q - QB until 0.5 ns and then take the new data at the rail."""
+    Q - QB until 0.5 ns and then take the new data at the rail. The deck
+    has no rewrite."""
     held, low = f"PWL(0 {old} 0.5n {old} 1n 0 {T_END:.6g} 0)", \
         f"PWL(0 0 0.5n 0 1n 0.9 {T_END:.6g} 0.9)"
     # the old data of write 0 is a 1 in Q, that of write 1 a 1 in QB
@@ -118,6 +121,9 @@ def write_once(old, pol, folder):
 VQ  q0  0 {q}
 VQB qb0 0 {qb}
 .param lvl = 0
+.param other1 = 0
+.param other2 = 0
+.csparam bench_rewrites_0 = 0
 
 .control
 set num_threads=1
@@ -131,8 +137,10 @@ set t_fall    = {T_FALL}
 set t_check   = {T_CHECK}
 set t_end     = {T_END}
 set t_settled = {T_SETTLED}
-set pol   = {pol}
-set level = 0.9
+set pol      = {pol}
+set narrow   = 0
+set sequence = {sequence}
+set level    = 0.9
 source $bench_dir/wm_write.ngs
 echo "resolved = $resolved"
 echo "t_resolve = $t_resolve"
@@ -155,35 +163,59 @@ def test_old_data_just_short_of_0p8_vdd_voids_the_run(tmp_path, pol):
         write_once(0.719999, pol, tmp_path)
 
 
+# a sequence must have one letter per rewrite of its window
+@pytest.mark.parametrize("sequence", ["s", "oo", "xx"])
+def test_sequence_that_does_not_fit_the_window_voids_the_run(tmp_path, sequence):
+    with pytest.raises(SpiceError, match=rf"sequence {sequence} does not give the 0 rewrites"):
+        write_once(0.72, 0, tmp_path, sequence)
+
+
 # ----------------------------------------------------------------------
-# Worst of the four timed runs (wm_timed.ngs) on a stub write
+# Worst of the four timed runs# Worst of the timed runs (wm_timed.ngs) on a stub write
 # ----------------------------------------------------------------------
 
-RUNS = ("00", "01", "10", "11")
+WINDOWS   = ("00", "01", "10", "11")
+SEQUENCES = {0: ("none",), 1: ("s", "o"), 2: ("ss", "so", "os", "oo")}
 VDD = 0.9
+
+WRITE = re.compile(r"^stub_write (\d\d)_(\w+) at (\S+)$", re.M)
+
+
+def runs_of(rewrites=(2, 2)):
+    """Every run "$pol$narrow_$sequence" in the order of the script, with
+    rewrites[narrow] rewrites in each window."""
+    return [f"{window}_{sequence}" for window in WINDOWS
+            for sequence in SEQUENCES[rewrites[int(window[1])]]]
+
+
+RUNS = runs_of()
 
 
 def stub_write(levels, t_resolve):
-    """A write script that resolves the run pol narrow at and above
-    levels[case] with the resolve time t_resolve[case] in s, where case
-    is "$pol$narrow", and logs each write."""
-    lines = ["*ng_script", "* stub of wm_write.ngs"]
-    for case in RUNS:
-        lines += [f"if $pol eq {case[0]}",
-                  f"  if $narrow eq {case[1]}",
-                  f"    set stub_level = {levels[case]}",
-                  f"    set stub_t = {t_resolve[case]:g}",
+    """A write script that resolves each run at and above levels[run] with
+    the resolve time t_resolve[run] in s, and logs each write."""
+    lines = ["*ng_script", "* stub of wm_write.ngs", "set stub_sep = _"]
+    for run in levels:
+        window, _, sequence = run.partition("_")
+        lines += [f"if $pol eq {window[0]}",
+                  f"  if $narrow eq {window[1]}",
+                  f"    strcmp differs $sequence {sequence}",
+                  "    if $differs eq 0",
+                  f"      set stub_level = {levels[run]}",
+                  f"      set stub_t = {t_resolve[run]:g}",
+                  "    end",
                   "  end",
                   "end"]
     lines += ["let stub_ok = $level ge $stub_level",
               'set resolved = "$&stub_ok"',
               'set t_resolve = "$stub_t"',
-              'echo "stub_write $pol$narrow at $level"']
+              'echo "stub_write $pol$narrow$stub_sep$sequence at $level"']
     return "\n".join(lines) + "\n"
 
 
-def timed(levels, t_resolve, folder):
-    """Output of wm_timed.ngs with the stub write in place of wm_write.ngs."""
+def timed(levels, t_resolve, folder, rewrites=(2, 2)):
+    """Output of wm_timed.ngs with the stub write in place of wm_write.ngs,
+    and rewrites[narrow] rewrites in each window."""
     folder.mkdir(parents=True, exist_ok=True)
     stub = folder / "stub_write.ngs"
     stub.write_text(stub_write(levels, t_resolve))
@@ -192,6 +224,8 @@ V1 a 0 {VDD}
 R1 a 0 1k
 .param pol = 0
 .param narrow = 0
+.csparam bench_rewrites_0 = {rewrites[0]}
+.csparam bench_rewrites_1 = {rewrites[1]}
 
 .control
 set num_threads=1
@@ -208,6 +242,33 @@ source $bench_dir/wm_timed.ngs
     return run(deck, folder, "timed")
 
 
+def writes_of(output):
+    """(run, level) of each stub write in turn."""
+    return [(f"{window}_{sequence}", float(level))
+            for window, sequence, level in WRITE.findall(output)]
+
+
+def assert_level_order(writes, levels, rewrites=(2, 2)):
+    """Each level of a window tries the sequence that failed last first,
+    when the window has it, and the others in turn, and ends at its first
+    failing run."""
+    hardest, level_of, order, tried, failed = "none", None, [], [], False
+    for run, level in writes:
+        window, _, sequence = run.partition("_")
+        if (window, level) != level_of:
+            assert failed or tried == order, f"level {level_of} ended after {tried} without a failure"
+            sequences = SEQUENCES[rewrites[int(window[1])]]
+            first = hardest if hardest in sequences else sequences[0]
+            order = [first] + [one for one in sequences if one != first]
+            level_of, tried, failed = (window, level), [], False
+        assert not failed, f"{run} ran at {level} V after a failure at that level"
+        tried.append(sequence)
+        assert tried == order[:len(tried)]
+        if level < levels[run]:
+            hardest, failed = sequence, True
+    assert failed or tried == order, f"level {level_of} ended after {tried} without a failure"
+
+
 def bisected(level):
     """Margin of seven halvings between 0 V and VDD, as wm_timed.ngs takes
     it. ngspice substitutes a vector ($&mid) to 6 significant digits."""
@@ -221,65 +282,134 @@ def bisected(level):
     return VDD - high
 
 
-def rotated(values, first):
-    """values[0] to the run first, the others after it in turn."""
-    return {case: values[(index - first) % 4] for index, case in enumerate(RUNS)}
+def window_margin(levels, window):
+    return bisected(max(level for run, level in levels.items() if run.startswith(window)))
 
 
-# distinct levels and resolve times, the largest of each put on each run in turn
-LEVELS     = (0.50, 0.30, 0.35, 0.40)
-T_RESOLVES = (3.0e-9, 1.0e-9, 1.5e-9, 2.0e-9)
+# distinct levels and resolve times of the sixteen runs
+LEVELS     = {run: round(0.20 + 0.015 * index, 6) for index, run in enumerate(RUNS)}
+T_RESOLVES = {run: (1.0 + 0.1 * index) * 1e-9 for index, run in enumerate(RUNS)}
 
 
-@pytest.mark.parametrize("slowest", range(4))
-@pytest.mark.parametrize("worst", range(4))
+# the worst level and resolve time on the first run, one in the middle
+# and the last
+@pytest.mark.parametrize("slowest", [RUNS[0], RUNS[-1]])
+@pytest.mark.parametrize("worst", [RUNS[0], RUNS[6], RUNS[-1]])
 def test_write_margin_is_the_least_and_resolve_time_the_longest(tmp_path, worst, slowest):
-    levels, t_resolve = rotated(LEVELS, worst), rotated(T_RESOLVES, slowest)
+    levels = dict(LEVELS, **{worst: 0.60})
+    t_resolve = dict(T_RESOLVES, **{slowest: 5e-9})
     output = timed(levels, t_resolve, tmp_path)
     values = figures(output)
 
-    margins = {case: bisected(levels[case]) for case in RUNS}
-    for case in RUNS:
-        assert values[f"write_margin_{case}"] == pytest.approx(margins[case], abs=1e-6)
-        assert values[f"t_resolve_ns_{case}"] == pytest.approx(1e9 * t_resolve[case])
-    assert values["write_margin"] == pytest.approx(bisected(0.50), abs=1e-6)
-    assert values["write_margin"] == pytest.approx(margins[RUNS[worst]], abs=1e-6)
-    assert values["t_resolve_ns"] == pytest.approx(3.0)
+    for window in WINDOWS:
+        assert values[f"write_margin_{window}"] == pytest.approx(window_margin(levels, window),
+                                                                 abs=1e-6)
+    for run in RUNS:
+        assert values[f"t_resolve_ns_{run}"] == pytest.approx(1e9 * t_resolve[run])
+    assert values["write_margin"] == pytest.approx(bisected(0.60), abs=1e-6)
+    assert values["write_margin"] == pytest.approx(values[f"write_margin_{worst[:2]}"], abs=1e-9)
+    assert values["t_resolve_ns"] == pytest.approx(5.0)
     assert values["fails_at_vdd"] == 0
 
-    # the full level, the lower bracket and seven halvings per run
-    assert output.count("stub_write ") == 4 * 9
+    # every run at the full level, then levels that end at their first failure
+    writes = writes_of(output)
+    assert sorted(run for run, level in writes if level == VDD) == sorted(RUNS)
+    assert_level_order(writes, levels)
     assert (tmp_path / "wm_timed.txt").read_text().split() == [
-        "vdd", "0.9", "write_margin", f"{bisected(0.50):.6g}", "fails_at_vdd", "0"]
+        "vdd", "0.9", "write_margin", f"{bisected(0.60):.6g}", "fails_at_vdd", "0"]
 
 
-@pytest.mark.parametrize("failing", range(4))
+def test_a_level_decides_alike_whichever_sequence_fails_first(tmp_path):
+    """Window 00 is bisected four times, each with another sequence as the
+    only one that fails between 0.3 and 0.5 V, so that the levels are run
+    in other orders. The figures must not change."""
+    results, orders = [], []
+    for failing in SEQUENCES[2]:
+        levels = dict.fromkeys(RUNS, 0.30)
+        levels[f"00_{failing}"] = 0.50
+        output = timed(levels, T_RESOLVES, tmp_path / failing)
+        writes = writes_of(output)
+        assert_level_order(writes, levels)
+        orders.append([run for run, _ in writes])
+
+        values = figures(output)
+        assert values["write_margin_00"] == pytest.approx(bisected(0.50), abs=1e-6)
+        results.append({name: value for name, value in values.items()
+                        if not name.startswith("t_resolve_ns_")})
+    assert all(result == results[0] for result in results)
+    assert len({tuple(order) for order in orders}) == 4
+
+
+@pytest.mark.parametrize("failing", RUNS)
 def test_a_run_that_fails_at_vdd_sets_the_margin_to_0(tmp_path, failing):
-    levels = rotated((1.0, 0.30, 0.35, 0.40), failing)
-    output = timed(levels, rotated(T_RESOLVES, 0), tmp_path)
+    levels = dict(LEVELS, **{failing: 1.0})
+    output = timed(levels, T_RESOLVES, tmp_path)
     values = figures(output)
 
-    case = RUNS[failing]
-    assert values[f"write_margin_{case}"] == 0
-    assert f"t_resolve_ns_{case} unresolved at t_res" in output
-    assert f"t_resolve_ns_{case}" not in values
-    for other in RUNS:
-        if other != case:
-            assert values[f"write_margin_{other}"] == pytest.approx(bisected(levels[other]),
-                                                                    abs=1e-6)
+    window = failing[:2]
+    assert values[f"write_margin_{window}"] == 0
+    assert f"t_resolve_ns_{failing} unresolved at t_res" in output
+    assert f"t_resolve_ns_{failing}" not in values
+    for other in WINDOWS:
+        if other != window:
+            assert values[f"write_margin_{other}"] == pytest.approx(
+                window_margin(levels, other), abs=1e-6)
     assert values["write_margin"] == 0
     assert values["fails_at_vdd"] == 1
     assert "t_resolve_ns" not in values
 
-    # the failed run stops after its full level
-    assert output.count(f"stub_write {case} at") == 1
-    assert output.count("stub_write ") == 1 + 3 * 9
+    # the failed window stops at its failing run, at the full level
+    writes = writes_of(output)
+    assert_level_order(writes, levels)
+    mine = [(run, level) for run, level in writes if run.startswith(window)]
+    assert mine[-1] == (failing, VDD)
+    assert all(level == VDD for _, level in mine)
     assert (tmp_path / "wm_timed.txt").read_text().split() == [
         "vdd", "0.9", "write_margin", "0", "fails_at_vdd", "1"]
 
 
-@pytest.mark.parametrize("writing", range(4))
-def test_lower_bracket_that_writes_voids_the_run(tmp_path, writing):
-    levels = rotated((0, 0.30, 0.35, 0.40), writing)
+@pytest.mark.parametrize("window", WINDOWS)
+def test_lower_bracket_that_writes_voids_the_run(tmp_path, window):
+    levels = {run: (0 if run.startswith(window) else level) for run, level in LEVELS.items()}
     with pytest.raises(SpiceError, match="writes with WWL at 0 V"):
-        timed(levels, rotated(T_RESOLVES, 0), tmp_path)
+        timed(levels, T_RESOLVES, tmp_path)
+
+
+# the lower bracket fails as a level when one sequence fails there
+@pytest.mark.parametrize("writing", [RUNS[0], RUNS[5], RUNS[-1]])
+def test_lower_bracket_with_one_writing_sequence_holds(tmp_path, writing):
+    levels = dict(LEVELS, **{writing: 0})
+    output = timed(levels, T_RESOLVES, tmp_path)
+    values = figures(output)
+    for window in WINDOWS:
+        assert values[f"write_margin_{window}"] == pytest.approx(window_margin(levels, window),
+                                                                 abs=1e-6)
+    assert_level_order(writes_of(output), levels)
+
+
+# ----------------------------------------------------------------------
+# Rewrites before t_res
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("rewrites", [(2, 1), (1, 1), (1, 0), (0, 0)])
+def test_each_window_runs_the_sequences_of_its_rewrites(tmp_path, rewrites):
+    runs = runs_of(rewrites)
+    levels = {run: round(0.20 + 0.015 * index, 6) for index, run in enumerate(runs)}
+    t_resolve = {run: (1.0 + 0.1 * index) * 1e-9 for index, run in enumerate(runs)}
+    output = timed(levels, t_resolve, tmp_path, rewrites)
+    values = figures(output)
+
+    assert {name for name in values if name.startswith("t_resolve_ns_")} == \
+        {f"t_resolve_ns_{run}" for run in runs}
+    for window in WINDOWS:
+        assert values[f"write_margin_{window}"] == pytest.approx(window_margin(levels, window),
+                                                                 abs=1e-6)
+    assert values["write_margin"] == pytest.approx(bisected(max(levels.values())), abs=1e-6)
+    assert_level_order(writes_of(output), levels, rewrites)
+
+
+# the deck has column-line sources for two rewrites
+@pytest.mark.parametrize("rewrites", [(3, 2), (2, 3)])
+def test_more_than_two_rewrites_voids_the_run(tmp_path, rewrites):
+    with pytest.raises(SpiceError, match="3 rewrites fall before t_res"):
+        timed(LEVELS, T_RESOLVES, tmp_path, rewrites)

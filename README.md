@@ -82,7 +82,7 @@ The benches, their figures and the rows that judge them are listed below.
 | `snm.sp` | pd12t | `hold_snm`, `hold_snm_square`, `read_snm`, `read_snm_square`, the lobes `*_q1` and `*_q0`, `*_monostable` and `snm_method_gap`, all from the post script (`atitune/snm.py`) | `hold_snm`, `hold_snm_skew`, `hold_snm_corners`, `hold_snm_method_gap*` |
 | `retention.sp` | pd12t | `vdd_ret`, `ret_snm`, `ret_snm_square`, `vdd_ret_low_gmin`, `gmin_move_mv` from the post script (`atitune/retention.py`) | `retention`, `retention_skew`, `retention_corners`, `retention_gmin_move` |
 | `rbl.sp` | pd12t | `t_droop_ns`, `read1_droop_mv`, `read_disturb_mv` | `rbl_droop`, `rbl_droop_samples`, `read1_droop` (stretch), `rbl_droop_corners` and `read1_droop_corners` (stretch) |
-| `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns` and the same of each write case, and from the post script (`atitune/wm.py`) `static_margin`, `ncurve_margin`, the flip levels of each polarity, `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
+| `wm.sp` | pd12t_pair | `write_margin`, `fails_at_vdd`, `t_resolve_ns`, the margin of each polarity and window, the resolve time of each of its rewrite sequences, and from the post script (`atitune/wm.py`) `static_margin`, `ncurve_margin`, the flip levels of each polarity, `ncurve_gap` and `static_headroom` | `write_margin`, `write_margin_corners`, `write_margin_skew` and the cross-check rows |
 | `leak.sp` | pd12t_pair | `i_hold_na` from the post script (`atitune/leak.py`) | `hold_leakage`, `hold_leakage_corners` (stretch) |
 | `halfsel.sp` | pd12t_pair | `disturb`, `flips`, the worst victim cycle (`worst_*`), `disturb_` of each run and X at each half-select (`x_start_*`), all from the post script (`atitune/halfsel.py`) | `half_select_disturb`, `half_select_flips`, `half_select_skew`, `half_select_disturb_corners`, `half_select_flips_corners` |
 
@@ -166,13 +166,50 @@ The timed loop and the choice of the worst case are in
 `wm.sp` names, so that a test can drive it with a stub. A
 write counts when Q - QB, in the sense of the new data, stays at or above
 0.8 VDD from t_res after WWL falls to half a cycle later
-(`benches/resolved.ngs`). The written column line is pulsed again every
-t_cyc until then, as writes to other rows of the same column would do. Its
-edges may lead the matching WWL edge by up to 0.5 ns and may not lag it, so
-each polarity is run with the widest and the narrowest window. The margin is
-the worst of the four runs. `t_resolve_ns` is the last moment after WWL falls
-at which the latch was short of 0.8 VDD, and 0 where it resolved while WWL
-was high.
+(`benches/resolved.ngs`). The column line edges may lead the matching WWL
+edge by up to 0.5 ns and may not lag it, so each polarity is run with the
+widest and the narrowest window.
+
+Until t_res after WWL falls, writes to other rows of the same column pulse
+the written cell's column lines every t_cyc, and each of them carries
+either data. A rewrite of the written data pulses the written line again
+(WLA for write 0), and one of the other data pulses the other line of the
+column, with the edges of the write. The rewrites are those whose line
+rises before t_res after WWL falls, as listed below.
+
+| t_cyc | Rewrites, wide window | Rewrites, narrow window |
+|---|---|---|
+| 10 ns | 2 (4.5 ns and 14.5 ns after WWL falls) | 2 |
+| 12.5 ns | 2 | 1 |
+| 20 ns | 1 | 1 |
+| 25 ns | 1 | 0 |
+
+`wm.sp` counts them once and exports the count of each window to the
+control scripts (`bench_rewrites_0` and `bench_rewrites_1`). Its column
+lines have sources for two rewrites, which covers every t_cyc from 10 ns,
+and a run at a cycle with more rewrites stops with an error. A sequence is
+named by one letter per rewrite, `s` for the written data and `o` for the
+other data, so that at 10 ns the sequences are `ss`, `so`, `os` and `oo`.
+A window without a rewrite has the one sequence `none`.
+
+Each polarity and window is run against every sequence, and a level writes
+only when every sequence resolves there. At each level, including the full
+level and the 0 V bracket, the sequence that failed last is run first and
+a failing run ends the level, which saves runs without changing the
+outcome of the level. `write_margin_` with the polarity and window
+(`write_margin_01`) is the margin of the window against all its sequences,
+and `write_margin` is the least of the four. `t_resolve_ns_` with the
+polarity, window and sequence (`t_resolve_ns_01_so`) is printed for each
+run at the full level, and a run that fails there prints `unresolved at
+t_res` in its place. `t_resolve_ns` is the last moment after WWL falls at
+which the latch was short of 0.8 VDD, the longest of all runs at the full
+level, and 0 where it resolved while WWL was high. It is printed only when
+no run failed at the full level. The probe sizing
+`tests/cases/wm_weak_mxu.toml` (MXU 0.6/0.15 um) writes at sf_m40 against
+two same-data rewrites, and fails at 0.9 V against `os` in every window and
+against `oo` in the wide windows (`tests/test_wm_bench.py`). The run of
+write 0 against `oo` in the wide window is simulated again by
+`tests/cases/wm_weak_mxu_oo.sp`, whose sources are written out by hand.
 
 `static_margin` is VDD less the static flip level. WWL is stepped from 0 V,
 and each level is solved on its own from the old data. A point holds the
@@ -423,7 +460,7 @@ only at the limit. The sign of each decision is the row's decision.
 
 | Bench | Runs | Figures |
 |---|---|---|
-| `wm_short` (`benches/wm_short.ngs` on `wm.sp`) | The four timed writes of `wm_timed.ngs` at VDD and at the highest level of the bisection grid (VDD/128) at or below VDD less the `write_margin` limit, 106 x 0.9/128 = 0.7453 V | `write_decision_` with the level (`vdd` or `limit`), polarity and window (`write_decision_limit01`), the least Q - QB in the new data's sense from t_res to t_res + t_cyc/2 less 0.8 VDD; `write_decision`, the least of the eight; `write_decision_vdd`, the least at VDD; `t_resolve_ns_*`; `newdiff_at_t_res_*`; `write_level_limit` |
+| `wm_short` (`benches/wm_short.ngs` on `wm.sp`) | The timed writes of `wm_timed.ngs`, every polarity, window and rewrite sequence, at VDD and at the highest level of the bisection grid (VDD/128) at or below VDD less the `write_margin` limit, 106 x 0.9/128 = 0.7453 V | `write_decision_` with the level (`vdd` or `limit`), polarity, window and sequence (`write_decision_limit01_so`), the least Q - QB in the new data's sense from t_res to t_res + t_cyc/2 less 0.8 VDD; `write_decision`, the least of all runs; `write_decision_vdd`, the least at VDD; `t_resolve_ns_*`; `newdiff_at_t_res_*`; `write_level_limit` |
 | `retention_short` (`benches/retention_short.ngs` on `retention.sp`) | Hold butterflies at rails of 0.5 to 0.9 V in 0.1 V steps | `hold_snm_500mv` to `hold_snm_900mv`; `retention_decision`, the least of them less snm_ret |
 
 The full retention bench bisects its rail on a grid of 0.6 V/256 from
