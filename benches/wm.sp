@@ -28,7 +28,7 @@ XP rbl0 rwlb wla0 wlb0 rbl1 rwlb 0 0 0 wwl x q0 qb0 q1 qb1 vdd vss pd12t_pair
 .param s_rise = {rise(narrow)}
 .param s_fall = {(1 - narrow)*lag - narrow*lead}
 .param t_on   = {t0 + s_rise - tedge/2}
-.param width  = {t_wp + s_fall - s_rise - tedge}
+.param t_off  = {t0 + t_wp + s_fall - tedge/2}
 
 * Writes to other rows of the same column pulse a column line of the
 * written cell every t_cyc, until t_res after this row's WWL has fallen.
@@ -41,8 +41,10 @@ XP rbl0 rwlb wla0 wlb0 rbl1 rwlb 0 0 0 wwl x q0 qb0 q1 qb1 vdd vss pd12t_pair
 .param rewrites = {rewrites_of(narrow)}
 .param data1    = {abs(pol - other1)}
 .param data2    = {abs(pol - other2)}
-.param level1   = {rewrites >= 1 ? vdd : 0}
-.param level2   = {rewrites >= 2 ? vdd : 0}
+.param wla1     = {rewrites >= 1 ? vdd*(1 - data1) : 0}
+.param wlb1     = {rewrites >= 1 ? vdd*data1 : 0}
+.param wla2     = {rewrites >= 2 ? vdd*(1 - data2) : 0}
+.param wlb2     = {rewrites >= 2 ? vdd*data2 : 0}
 
 .csparam bench_rewrites_0 = {rewrites_of(0)}
 .csparam bench_rewrites_1 = {rewrites_of(1)}
@@ -62,17 +64,23 @@ VRBL0 rbl0 0 0
 VRBL1 rbl1 0 {vdd}
 VRWLB rwlb 0 {vdd}
 
-* Each column line is the write pulse and one pulse per rewrite in
-* series. The static and N-curve sweeps set static = 1, which holds the
-* written line at its write level. ngspice takes a DC value for the
-* transient's operating point too, so the lines carry none.
-VWWL  wwl    0      PULSE(0 {lvl} {t0 - tedge/2} {tedge} {tedge} {t_wp - tedge})
-VWLA  wla0   wla0_1 PULSE({static*vdd*(1 - pol)} {vdd*(1 - pol)} {t_on} {tedge} {tedge} {width})
-VWLA1 wla0_1 wla0_2 PULSE(0 {level1*(1 - data1)} {t_on + t_cyc} {tedge} {tedge} {width})
-VWLA2 wla0_2 0      PULSE(0 {level2*(1 - data2)} {t_on + 2*t_cyc} {tedge} {tedge} {width})
-VWLB  wlb0   wlb0_1 PULSE({static*vdd*pol} {vdd*pol} {t_on} {tedge} {tedge} {width})
-VWLB1 wlb0_1 wlb0_2 PULSE(0 {level1*data1} {t_on + t_cyc} {tedge} {tedge} {width})
-VWLB2 wlb0_2 0      PULSE(0 {level2*data2} {t_on + 2*t_cyc} {tedge} {tedge} {width})
+* Each column line carries the write pulse and one pulse per rewrite.
+* The static and N-curve sweeps set static = 1, which holds the written
+* line at its write level. ngspice takes a DC value for the transient's
+* operating point too, so the lines carry none. A source per pulse in
+* series changes the DC circuit, which moved the static flip of write 1
+* at sf_m40 samples 4 and 14 5 mV lower.
+VWWL  wwl  0 PULSE(0 {lvl} {t0 - tedge/2} {tedge} {tedge} {t_wp - tedge})
+VWLA  wla0 0 PWL(0 {static*vdd*(1 - pol)} {t_on} {static*vdd*(1 - pol)}
++ {t_on + tedge} {vdd*(1 - pol)} {t_off} {vdd*(1 - pol)} {t_off + tedge} 0
++ {t_on + t_cyc} 0 {t_on + t_cyc + tedge} {wla1} {t_off + t_cyc} {wla1} {t_off + t_cyc + tedge} 0
++ {t_on + 2*t_cyc} 0 {t_on + 2*t_cyc + tedge} {wla2} {t_off + 2*t_cyc} {wla2}
++ {t_off + 2*t_cyc + tedge} 0)
+VWLB  wlb0 0 PWL(0 {static*vdd*pol} {t_on} {static*vdd*pol}
++ {t_on + tedge} {vdd*pol} {t_off} {vdd*pol} {t_off + tedge} 0
++ {t_on + t_cyc} 0 {t_on + t_cyc + tedge} {wlb1} {t_off + t_cyc} {wlb1} {t_off + t_cyc + tedge} 0
++ {t_on + 2*t_cyc} 0 {t_on + 2*t_cyc + tedge} {wlb2} {t_off + 2*t_cyc} {wlb2}
++ {t_off + 2*t_cyc + tedge} 0)
 
 * N-curve probes on the stored 1, open (1e15 ohm) outside the N-curve
 VQF   qf   0 0
