@@ -14,6 +14,9 @@ DONE = 0.8
 # within this of the first row of the level
 LEVEL_TOLERANCE = 1e-6
 
+# WWL grid of the static sweep and the N-curve levels (benches/wm.ngs)
+STEP = 0.005
+
 
 def done_level(vdd):
     """0.8 VDD as wm.sp compares with it: the deck substitutes the vector
@@ -28,19 +31,26 @@ def done_level(vdd):
 # ----------------------------------------------------------------------
 
 def static_flip(levels, newdiff, vdd):
-    """Lowest WWL level of a rising DC sweep from which every higher point
-    holds the new data. None when no point leaves the old data.
+    """Lowest WWL level of a DC sweep from which every higher point holds
+    the new data. None when no point leaves the old data.
 
-    newdiff is Q - QB in the new data's sense. A point holds the old data
-    at or below -0.8 VDD and the new data at or above +0.8 VDD, and is
-    undecided in between, as on the middle point of the latch. The sweep
-    must start on the old data. Undecided or new points below the flip
-    level are allowed, since near the fold the sweep may land on the
-    middle point or on either data. A sweep whose top point is undecided, or that
-    leaves the old data and holds it again at the top, is refused."""
-    if len(levels) < 2 or len(newdiff) != len(levels) \
-            or any(b <= a for a, b in zip(levels, levels[1:])):
-        raise PostError("static sweep: WWL levels are not rising")
+    newdiff is Q - QB in the new data's sense. The points may come in any
+    order, the bench's being 0 V and then the levels from the top down.
+    A point holds the old data at or below -0.8 VDD and the new data at or
+    above +0.8 VDD, and is undecided in between, as on the middle point of
+    the latch. The sweep must start on the old data. Undecided or new
+    points below the flip level are allowed, since near the fold the sweep
+    may land on the middle point or on either data. A sweep whose top
+    point is undecided, or that leaves the old data and holds it again at
+    the top, is refused."""
+    if len(levels) < 2 or len(newdiff) != len(levels):
+        raise PostError(f"static sweep: {len(levels)} WWL levels and {len(newdiff)} "
+                        f"values, at least two of each expected")
+    points = sorted(zip(levels, newdiff))
+    for (level, _), (above, _) in zip(points, points[1:]):
+        if above - level <= LEVEL_TOLERANCE:
+            raise PostError(f"static sweep: WWL = {above:g} V comes twice")
+    levels, newdiff = [level for level, _ in points], [value for _, value in points]
     done = done_level(vdd)
 
     def state(value):
@@ -93,32 +103,33 @@ def keeps_stored_one(volts, injected):
 def ncurve_flip(rows):
     """Lowest WWL level whose N-curve has lost the stored-1 crossing.
 
-    rows are (WWL, forced level, injected current). The levels must
-    bracket the flip: the lowest keeps the crossing. Consecutive rows
-    within LEVEL_TOLERANCE of a level's first row belong to that level,
-    and each level must have as many points as the others. None when
-    every level keeps it."""
+    rows are (WWL, forced level, injected current) of the levels that
+    the bench's search took, in its order. Consecutive rows within
+    LEVEL_TOLERANCE of a level's first row belong to that level, no level
+    may come twice, and each level must have as many points as the
+    others. The lowest level must keep the crossing, no level may keep it
+    above one that lost it, and the lowest level that lost it must have a
+    kept level one STEP below it, so that the flip lies on the grid. None
+    when every level keeps it."""
     curves = []
     for level, volts, current in rows:
         if curves and abs(level - curves[-1][0]) <= LEVEL_TOLERANCE:
             curves[-1][1].append((volts, current))
             continue
-        if curves and level < curves[-1][0]:
-            raise PostError(f"N-curve: WWL = {level:g} V follows {curves[-1][0]:g} V, "
-                            f"the levels are not rising")
+        for earlier, _ in curves:
+            if abs(level - earlier) <= LEVEL_TOLERANCE:
+                raise PostError(f"N-curve: WWL = {level:g} V comes twice")
         curves.append((level, [(volts, current)]))
-    if len(curves) < 2:
-        raise PostError("N-curve: fewer than two WWL levels")
+    if not curves:
+        raise PostError("N-curve: no WWL level")
     first, points = curves[0]
     for level, others in curves[1:]:
         if len(others) != len(points):
             raise PostError(f"N-curve: {len(others)} points at WWL = {level:g} V and "
                             f"{len(points)} at {first:g} V")
 
-    kept = []
-    for level, points in curves:
-        kept.append((level, keeps_stored_one([v for v, _ in points], [i for _, i in points])))
-
+    kept = sorted((level, keeps_stored_one([v for v, _ in points], [i for _, i in points]))
+                  for level, points in curves)
     if not kept[0][1]:
         raise PostError(f"N-curve: the stored 1 is already lost at the lowest "
                         f"level, WWL = {kept[0][0]:g} V")
@@ -127,6 +138,10 @@ def ncurve_flip(rows):
             if any(later for _, later in kept[index:]):
                 raise PostError(f"N-curve: the stored 1 is lost at WWL = "
                                 f"{level:g} V and found again above it")
+            below = kept[index - 1][0]
+            if abs(level - below - STEP) > LEVEL_TOLERANCE:
+                raise PostError(f"N-curve: the stored 1 is kept at WWL = {below:g} V "
+                                f"and lost at {level:g} V, more than one step apart")
             return level
     return None
 

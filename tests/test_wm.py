@@ -101,13 +101,28 @@ def test_static_flip_refuses_an_undecided_top(top):
         static_flip([0.1, 0.2, 0.3], [-0.9, 0.9, top], VDD)
 
 
+# the bench takes 0 V and then the levels from the top down
+def test_static_flip_of_points_in_any_order():
+    assert static_flip([0.0, 0.3, 0.2, 0.1], [-0.9, 0.9, 0.9, -0.9], VDD) == pytest.approx(0.2)
+    assert static_flip([0.3, 0.0, 0.1, 0.2], [0.9, -0.9, -0.9, 0.9], VDD) == pytest.approx(0.2)
+    with pytest.raises(PostError, match="leaves the old data at WWL = 0.1 V"):
+        static_flip([0.0, 0.3, 0.2, 0.1], [-0.9, -0.9, -0.9, 0.0], VDD)
+
+
 def test_static_flip_refuses_bad_sweeps():
-    with pytest.raises(PostError, match="not rising"):
-        static_flip([0.1, 0.3, 0.2], [-0.8, -0.7, 0.8], VDD)
-    with pytest.raises(PostError, match="not rising"):
+    with pytest.raises(PostError, match=r"WWL = 0\.2 V comes twice"):
+        static_flip([0.1, 0.2, 0.3, 0.2], [-0.8, 0.8, 0.8, 0.8], VDD)
+    with pytest.raises(PostError, match=r"WWL = 0\.200001 V comes twice"):
+        static_flip([0.1, 0.2, 0.2 + 0.9 * LEVEL_TOLERANCE], [-0.8, 0.8, 0.8], VDD)
+    with pytest.raises(PostError, match="3 WWL levels and 2 values"):
         static_flip([0.1, 0.2, 0.3], [-0.8, 0.8], VDD)
-    with pytest.raises(PostError, match="not rising"):
+    with pytest.raises(PostError, match="1 WWL levels and 1 values"):
         static_flip([0.1], [-0.8], VDD)
+
+
+def test_static_flip_levels_just_past_the_tolerance_are_two():
+    assert static_flip([0.1, 0.2, 0.2 + 1.1 * LEVEL_TOLERANCE], [-0.8, -0.8, 0.8], VDD) == \
+        pytest.approx(0.2 + 1.1 * LEVEL_TOLERANCE)
 
 
 # ----------------------------------------------------------------------
@@ -151,15 +166,42 @@ def test_ncurve_flip_lowest_lost_level():
 
 def test_ncurve_flip_every_level_keeps():
     assert ncurve_flip(curves([(0.30, True), (0.305, True)])) is None
+    assert ncurve_flip(curves([(0.30, True)])) is None
+
+
+# the bench writes the levels in the order of its search
+def test_ncurve_flip_of_levels_in_search_order():
+    order = [(0.31, False), (0.305, True)]
+    assert ncurve_flip(curves(order)) == pytest.approx(0.31)
+    assert ncurve_flip(curves(order[::-1])) == pytest.approx(0.31)
+    order = [(0.32, False), (0.30, True), (0.33, False), (0.31, True), (0.315, False)]
+    assert ncurve_flip(curves(order)) == pytest.approx(0.315)
 
 
 def test_ncurve_flip_refuses_bad_brackets():
     with pytest.raises(PostError, match="already lost"):
         ncurve_flip(curves([(0.30, False), (0.305, False)]))
+    with pytest.raises(PostError, match="already lost"):
+        ncurve_flip(curves([(0.30, False)]))
     with pytest.raises(PostError, match="found again"):
         ncurve_flip(curves([(0.30, True), (0.305, False), (0.31, True)]))
-    with pytest.raises(PostError, match="fewer than two"):
-        ncurve_flip(curves([(0.30, True)]))
+    with pytest.raises(PostError, match="found again"):
+        ncurve_flip(curves([(0.31, True), (0.30, True), (0.305, False)]))
+
+
+# a kept level one step below the flip pins it on the grid
+@pytest.mark.parametrize("offset", [0.9 * LEVEL_TOLERANCE, -0.9 * LEVEL_TOLERANCE])
+def test_ncurve_flip_one_step_above_a_kept_level(offset):
+    assert ncurve_flip(curves([(0.30, True), (0.305 + offset, False)])) == \
+        pytest.approx(0.305 + offset)
+
+
+@pytest.mark.parametrize("lost", [0.305 + 1.1 * LEVEL_TOLERANCE, 0.305 - 1.1 * LEVEL_TOLERANCE,
+                                  0.31, 0.3025])
+def test_ncurve_flip_refuses_a_kept_level_that_is_not_one_step_below(lost):
+    with pytest.raises(PostError, match=rf"kept at WWL = 0\.3 V and lost at {lost:g} V, "
+                                        rf"more than one step apart"):
+        ncurve_flip(curves([(0.30, True), (lost, False)]))
 
 
 def jittered(rows, offset, every=2):
@@ -191,17 +233,20 @@ def test_ncurve_levels_just_past_the_tolerance_are_refused():
     with pytest.raises(PostError, match=r"2 points at WWL = 0\.300001 V and 3 at 0\.3 V"):
         ncurve_flip(split)
 
-    # and one whose rows step back down is not rising
-    with pytest.raises(PostError, match="not rising"):
+    # and one whose rows step back to a level already read comes twice
+    with pytest.raises(PostError, match=r"WWL = 0\.3 V comes twice"):
         ncurve_flip(jittered(rows, 1.1 * LEVEL_TOLERANCE))
-    with pytest.raises(PostError, match="not rising"):
+    with pytest.raises(PostError, match=r"WWL = 0\.3 V comes twice"):
         ncurve_flip(jittered(rows, -1.1 * LEVEL_TOLERANCE))
 
 
 def test_ncurve_levels_must_not_repeat():
     rows = curves([(0.30, True), (0.305, True)])
-    with pytest.raises(PostError, match=r"WWL = 0\.3 V follows 0\.305 V"):
+    with pytest.raises(PostError, match=r"WWL = 0\.3 V comes twice"):
         ncurve_flip(rows + rows[:5])
+    with pytest.raises(PostError, match=r"WWL = 0\.300001 V comes twice"):
+        ncurve_flip(rows + [(level + 0.9 * LEVEL_TOLERANCE, volts, current)
+                            for level, volts, current in rows[:5]])
 
 
 # ----------------------------------------------------------------------
@@ -377,3 +422,28 @@ def test_main_fails_on_bad_input(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main(["wm"]) == 2
     assert post.main(["nokind"]) == 2
+
+
+def test_wm_figures_of_files_in_the_order_of_the_bench(tmp_path):
+    """The static sweep as the bench takes it, 0 V and then the top down to
+    the level below the flip, and the N-curves in the order of its search."""
+    write_bench(tmp_path, flips=(0.30, 0.40), ncurves=(0.30, 0.40))
+    for polarity, flip in ((0, 0.30), (1, 0.40)):
+        static = (tmp_path / f"static_{polarity}").read_text().splitlines()
+        down = static[:round(flip / 0.005) - 2:-1]
+        (tmp_path / f"static_{polarity}").write_text("\n".join(static[:1] + down) + "\n")
+
+        rows = (tmp_path / f"ncurve_{polarity}").read_text().splitlines()
+        by_level = {}
+        for row in rows:
+            by_level.setdefault(round(float(row.split()[1]), 6), []).append(row)
+        order = [flip, round(flip - 0.005, 6)]
+        (tmp_path / f"ncurve_{polarity}").write_text(
+            "\n".join(row for level in order for row in by_level[level]) + "\n")
+
+    figures = wm_figures(tmp_path)
+    assert figures["static_flip_0"] == pytest.approx(0.30)
+    assert figures["static_flip_1"] == pytest.approx(0.40)
+    assert figures["ncurve_flip_0"] == pytest.approx(0.30)
+    assert figures["ncurve_flip_1"] == pytest.approx(0.40)
+    assert figures["ncurve_gap"] == 0

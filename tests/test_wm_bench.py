@@ -19,14 +19,32 @@ CASES     = ("00", "01", "10", "11")
 SEQUENCES = ("ss", "so", "os", "oo")
 
 
-def assert_ncurves_span_the_static_flip(folder, post):
-    """The deck centres each N-curve window on the static flip level that
-    the post script takes, 30 mV either side."""
+def swept_levels(folder, name):
+    return [row[1] for row in read_columns(folder / name, 6)]
+
+
+def assert_static_and_ncurve_levels(folder, post):
+    """The static sweep takes 0 V and then the levels from the top down to
+    the first one short of the new data, one step below the flip. The
+    N-curve levels lie on the same grid within 30 mV of the static flip,
+    and where the N-curve flip is the static one, the search sweeps it and
+    the level one step below it alone. Returns the number of static
+    points and of N-curve levels."""
+    statics, ncurves = 0, 0
     for polarity in (0, 1):
-        levels = [row[1] for row in read_columns(folder / f"ncurve_{polarity}", 6)]
         flip = post[f"static_flip_{polarity}"]
-        assert min(levels) == pytest.approx(flip - 0.03, abs=1e-9)
-        assert max(levels) == pytest.approx(flip + 0.03, abs=1e-9)
+        down = [round(0.9 - 0.005 * index, 6) for index in range(round((0.9 - flip) / 0.005) + 2)]
+        levels = swept_levels(folder, f"static_{polarity}")
+        assert levels == pytest.approx([0.0] + down, abs=1e-9)
+        statics += len(levels)
+
+        levels = sorted(set(swept_levels(folder, f"ncurve_{polarity}")))
+        steps = [(level - flip) / 0.005 for level in levels]
+        assert all(abs(step - round(step)) < 1e-6 and abs(step) <= 6 + 1e-6 for step in steps)
+        if post[f"ncurve_flip_{polarity}"] == pytest.approx(flip, abs=1e-9):
+            assert levels == pytest.approx([flip - 0.005, flip], abs=1e-9)
+        ncurves += len(levels)
+    return statics, ncurves
 
 
 def test_tt_25_margin_is_the_worst_case_and_below_static(tmp_path):
@@ -44,7 +62,7 @@ def test_tt_25_margin_is_the_worst_case_and_below_static(tmp_path):
     post = wm_figures(tmp_path)
     assert post["static_headroom"] >= 0
     assert post["ncurve_gap"] <= 0.010
-    assert_ncurves_span_the_static_flip(tmp_path, post)
+    assert_static_and_ncurve_levels(tmp_path, post)
 
 
 def test_sf_m40_seed_fails_at_full_level_without_bisection(tmp_path):
@@ -57,13 +75,35 @@ def test_sf_m40_seed_fails_at_full_level_without_bisection(tmp_path):
 
     # one transient per window at the full level, where the first
     # sequence fails and ends the window, then a DC point per static
-    # level (181 per polarity) and two N-curves, so no bisection step
+    # level and an N-curve per level searched, so no bisection step
     assert all(f"t_resolve_ns_{case}_ss unresolved at t_res" in output for case in CASES)
+    statics, ncurves = assert_static_and_ncurve_levels(tmp_path, wm_figures(tmp_path))
     rows = [int(count) for count in re.findall(r"No. of Data Rows : (\d+)", output)]
-    assert rows.count(1) == 2 * 181
-    assert len(rows) == 4 + 2 * 181 + 2
+    assert rows.count(1) == statics
+    assert rows.count(191) == ncurves
+    assert len(rows) == 4 + statics + ncurves
 
-    assert_ncurves_span_the_static_flip(tmp_path, wm_figures(tmp_path))
+
+def test_static_sweep_of_a_cell_that_never_flips_takes_every_level(tmp_path):
+    """With the column line held at 0 V in the static sweeps, the cell
+    keeps its data at every level. The static sweep then takes all 181
+    levels, and the N-curve search ends at the top of its window, which
+    keeps the stored 1."""
+    title, _, body = (ROOT / "benches/wm.sp").read_text().partition("\n")
+    for line in ("static*vdd*(1 - pol)", "static*vdd*pol"):
+        assert body.count(f"{{{line}}}") == 2
+        body = body.replace(f"{{{line}}}", "0")
+    body = body.replace("$ROOT", str(ROOT))
+    run(f"{title}\n{header('sf_m40')}{body}", tmp_path, "wm")
+
+    post = wm_figures(tmp_path)
+    assert post["static_margin"] == 0 and post["ncurve_margin"] == 0
+    assert "static_flip_0" not in post and "ncurve_flip_1" not in post
+    for polarity in (0, 1):
+        levels = swept_levels(tmp_path, f"static_{polarity}")
+        assert len(levels) == 181 and sorted(levels) == pytest.approx(
+            [0.005 * index for index in range(181)], abs=1e-9)
+        assert sorted(set(swept_levels(tmp_path, f"ncurve_{polarity}"))) == pytest.approx([0.9])
 
 
 def bench_text(old, new):

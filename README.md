@@ -211,16 +211,29 @@ against `oo` in the wide windows (`tests/test_wm_bench.py`). The run of
 write 0 against `oo` in the wide window is simulated again by
 `tests/cases/wm_weak_mxu_oo.sp`, whose sources are written out by hand.
 
-`static_margin` is VDD less the static flip level. WWL is stepped from 0 V,
-and each level is solved on its own from the old data. A point holds the
-old data when Q - QB in the new sense is at or below -0.8 VDD, and the new
-data at or above +0.8 VDD, and is undecided in between, as on the middle
-point of the latch. The flip level is the lowest WWL from which every
-higher point holds the new data. A sweep that does not start on the old
-data, that is undecided at its top, or that leaves the old data and holds
-it again at the top voids the run. `ncurve_margin` is VDD less the lowest WWL level at
-which the N-curve of the stored 1 has lost its stable crossing. Both are
-taken on a 5 mV grid.
+`static_margin` is VDD less the static flip level. WWL is set to levels on
+a 5 mV grid from 0 V to 0.9 V, and each level is solved on its own from the
+old data. A point holds the old data when Q - QB in the new sense is at or
+below -0.8 VDD, and the new data at or above +0.8 VDD, and is undecided in
+between, as on the middle point of the latch. The flip level is the lowest
+WWL from which every higher point holds the new data. The bench solves
+0 V and then the levels from the top down, and stops at the first level
+below the top that is short of the new data. When the top itself is short,
+it solves every level. A sweep that does not start on the old data, that is
+undecided at its top, or that leaves the old data and holds it again at
+the top voids the run.
+
+`ncurve_margin` is VDD less the lowest WWL level at which the N-curve of
+the stored 1 has lost its stable crossing, on the same grid within 30 mV of
+the static flip level. The stored 1 is kept while an upward crossing of the
+injected current (the stable point) follows a downward one (the trip
+point). The bench decides each N-curve as it is swept and searches the
+levels from the static flip level, then its neighbour, then the ends of
+the window, then by halving, until a level that has lost the crossing lies
+one step above a level that keeps it. The post script reads the swept
+curves again and voids the run when the lowest one has lost the crossing,
+when one keeps it above one that has lost it, or when the lowest lost
+level has no kept level one step below it.
 
 The hold current is the current that VDD, RBL and RWLB deliver into the
 pair in hold, halved per cell, for the worst of the four data patterns. The
