@@ -281,6 +281,7 @@ def test_weak_mxu_short_form_against_a_hand_built_deck(tmp_path):
     decisions = {f"{case}_{sequence}": short[f"write_decision_vdd{case}_{sequence}"]
                  for case in CASES for sequence in SEQUENCES}
     assert all(decisions[f"{case}_ss"] > 0 for case in CASES)
+    assert all(decisions[f"{case}_os"] < 0 for case in CASES)
     assert decisions["00_oo"] < 0 and decisions["10_oo"] < 0
     assert decisions["01_oo"] > 0 and decisions["11_oo"] > 0
     assert short["write_decision_vdd"] == pytest.approx(min(decisions.values()), abs=1e-9)
