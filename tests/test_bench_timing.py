@@ -103,17 +103,10 @@ def test_wm_runs_with_its_post(tmp_path, cycle):
     wm_figures(tmp_path)
 
 
-# resolved.ngs takes a waveform that ends short of t_end for a failed run,
-# and ngspice ends a run within 100 ulp of its stop time
-ULP_SHORT = pytest.mark.xfail(strict=True, raises=SpiceError, reason=(
-    "At 17.5 ns the write waveform ends at 3.47499999999999968e-08 s, one ulp "
-    "(6.6e-24 s) before t_end = 3.475e-08 s, and resolved.ngs voids the run: "
-    "'error: write waveform ends at 3.475E-08 s, before t_end = 3.475E-08 s'. "
-    "At sf_m40 the seed's wm_short failed so at 14.5, 17.5, 18.5, 19.5, 20.5, "
-    "21.5 and 24.5 ns of 34 cycles from 10 to 25 ns."))
-
-
-@pytest.mark.parametrize("cycle", [*CYCLES, pytest.param("17.5 ns", marks=ULP_SHORT)])
+# At 17.5 ns ngspice ended the write waveform one ulp before t_end
+# (3.47499999999999968e-08 s against 3.475e-08 s), which resolved.ngs
+# once took for a run cut short
+@pytest.mark.parametrize("cycle", [*CYCLES, "17.5 ns"])
 def test_wm_short_runs(tmp_path, cycle):
     t_cyc = {**CYCLES, "17.5 ns": 17.5e-9}[cycle]
     output = run_timed("wm", t_cyc, tmp_path, "wm_short.ngs",
@@ -121,12 +114,7 @@ def test_wm_short_runs(tmp_path, cycle):
     printed(output, SHORT_FIGURES)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "Today's wm.sp pulses the column line with one PULSE train of "
-    "ceil((t_wp + t_res - s_rise)/t_cyc) pulses, so it runs at 8 ns with its "
-    "three rewrites. The bench of the change that runs every data sequence "
-    "of the rewrites has a line for each rewrite and must refuse a cycle "
-    "that needs more lines than it has."))
+# wm.sp has lines for two rewrites, and three fall before t_res at 8 ns
 def test_wm_with_more_rewrites_than_lines_fails_loudly(tmp_path):
-    with pytest.raises(SpiceError):
+    with pytest.raises(SpiceError, match="rewrites fall before t_res"):
         run_timed("wm", THREE_REWRITES, tmp_path)

@@ -32,7 +32,7 @@ def waveform(name, dip=None):
     return points
 
 
-def decide(points, folder, vector="let newdiff = v(wave)"):
+def decide(points, folder, vector="let newdiff = v(wave)", t_end=T_END):
     """Run resolved.ngs on a waveform; returns (resolved, t_resolve s)."""
     source = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     stop = points[-1][0]
@@ -47,7 +47,7 @@ tran 10p {stop:.6g} 0 20p
 {vector}
 set t_fall  = {T_FALL}
 set t_check = {T_CHECK}
-set t_end   = {T_END}
+set t_end   = "{t_end!r}"
 set done    = {DONE}
 source $bench_dir/resolved.ngs
 echo "resolved = $resolved"
@@ -93,6 +93,19 @@ def test_dip_in_window_against_done(tmp_path, dip, expected):
 def test_truncated_waveform_fails(tmp_path):
     with pytest.raises(SpiceError, match=r"before t_end"):
         decide(waveform("wm_wave_truncated.txt"), tmp_path)
+
+
+# ngspice may end a run a few ulp short of its stop time (one ulp at
+# 17.5 ns in tests/test_bench_timing.py), so an end within 1e-9 of t_end
+# counts as reaching it
+def test_waveform_end_just_inside_the_tolerance_is_decided(tmp_path):
+    resolved, _ = decide(waveform("wm_wave_inside.txt"), tmp_path, t_end=T_END * (1 + 0.9e-9))
+    assert resolved == 1
+
+
+def test_waveform_end_just_past_the_tolerance_fails(tmp_path):
+    with pytest.raises(SpiceError, match=r"before t_end"):
+        decide(waveform("wm_wave_inside.txt"), tmp_path, t_end=T_END * (1 + 1.1e-9))
 
 
 # ngspice goes on after a failed let, so the error line voids the run
