@@ -447,3 +447,32 @@ def test_wm_figures_of_files_in_the_order_of_the_bench(tmp_path):
     assert figures["ncurve_flip_0"] == pytest.approx(0.30)
     assert figures["ncurve_flip_1"] == pytest.approx(0.40)
     assert figures["ncurve_gap"] == 0
+
+
+# ----------------------------------------------------------------------
+# Listed misses: refusals of curves that a cell may draw
+# ----------------------------------------------------------------------
+
+# Both cases were found by reading the post's refusals (issue 21, item 2)
+# and were not seen in a run. Each cell fails a row anyway, but its unit
+# is void, which the search counts against every row of the bench.
+@pytest.mark.xfail(strict=True, raises=PostError, reason=(
+    "ncurve_flip refuses an N-curve window whose lowest level, 30 mV below the static "
+    "flip, has already lost the stored 1. A cell whose static sweep stays undecided for "
+    "more than 30 mV above its N-curve trip draws it. The lowest level would bound the "
+    "flip from above, and the gap of at least 30 mV would fail "
+    "write_margin_ncurve_gap instead of voiding the unit."))
+def test_ncurve_window_lost_throughout_bounds_the_flip():
+    assert ncurve_flip(curves([(0.30, False), (0.305, False)])) == pytest.approx(0.30)
+
+
+@pytest.mark.xfail(strict=True, raises=PostError, reason=(
+    "wm_figures refuses a cell whose static sweep reaches the new data only at its top "
+    "level, 0.9 V, while its N-curves keep the stored 1 up to 0.9 V, as a cell whose "
+    "trip lies just above the rail can draw. Its static and N-curve margins are both "
+    "0 V, and the unit is void instead."))
+def test_static_flip_at_the_top_with_kept_ncurves_is_decided(tmp_path):
+    write_bench(tmp_path, margin=0, fails=1, flips=(0.30, 0.90), ncurves=(0.30, None))
+    figures = wm_figures(tmp_path)
+    assert figures["static_margin"] == pytest.approx(0)
+    assert figures["ncurve_margin"] == 0
