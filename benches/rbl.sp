@@ -35,7 +35,13 @@ XC15 rbl 0   rwlb 0 0 0 vdd q15 qb15 vdd vss pd12t
 .param t_read = 20n
 .param step   = 5p
 
+* The reads start with RWLB already low and need no time for its edge, so
+* they run shift earlier: their precharge is released at t_rwlb.
+.param shift  = {t_pre - t_rwlb}
+.param early  = {(1 - edge)*shift}
+
 .csparam bench_t_rwlb = {t_rwlb}
+.csparam bench_shift  = {shift}
 .csparam bench_t0     = {t0}
 .csparam bench_t_read = {t_read}
 .csparam bench_tedge  = {tedge}
@@ -47,8 +53,8 @@ XC15 rbl 0   rwlb 0 0 0 vdd q15 qb15 vdd vss pd12t
 
 VDD   vdd  0 {vdd}
 VSS   vss  0 0
-VPCHB pchb 0 PWL(0 0 {t_pre - tedge/2} 0 {t_pre + tedge/2} {vdd})
-VRWL  rwl  0 PWL(0 0 {t0 - tedge/2} 0 {t0 + tedge/2} {vdd})
+VPCHB pchb 0 PWL(0 0 {t_pre - early - tedge/2} 0 {t_pre - early + tedge/2} {vdd})
+VRWL  rwl  0 PWL(0 0 {t0 - early - tedge/2} 0 {t0 - early + tedge/2} {vdd})
 
 * The RWLB edge pulls RBL down by about 0.2 V through the RBL to RWLB
 * coupling of the 16 rows. With RWLB falling 2 ns before the precharge

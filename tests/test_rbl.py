@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -370,13 +371,12 @@ def test_agreement_fails_a_factor_of_2_or_a_sign_flip():
 # Bench
 # ----------------------------------------------------------------------
 
-def run_rbl(corner, folder, netlist=None, change=None):
+def run_rbl(corner, folder, netlist=None, change=None, changes=()):
     """Run benches/rbl.sp standalone, on the committed cells or on a netlist."""
     title, _, body = (ROOT / "benches/rbl.sp").read_text().partition("\n")
     body = body.replace("$ROOT", str(ROOT))
     header = spice.header(corner, cells=spice.CELLS if netlist is None else [netlist])
-    if change is not None:
-        old, new = change
+    for old, new in ([change] if change is not None else []) + list(changes):
         assert old in body, f"{old!r} is not in benches/rbl.sp"
         body = body.replace(old, new)
     return spice.run(f"{title}\n{header}{body}", folder, "rbl")
@@ -399,6 +399,33 @@ def test_bench_prints_every_figure_at_tt_25(tmp_path):
     assert set(values) >= {"t_droop_ns", "read1_droop_mv", "read_disturb_mv"}
     assert values["t_droop_ns"] > 0
     assert values["read_disturb_mv"] > 0
+
+
+def test_reads_cut_short_give_the_figures_of_full_reads(tmp_path):
+    """The reads run shift earlier than the edge run and stop at their
+    events. With a copy of the control script that never stops and no
+    shift, every read runs to t0 + t_read of the edge run's timing, and
+    the figures must agree within 0.5 % for t_droop_ns and 1 mV for the
+    others."""
+    scripts = tmp_path / "benches"
+    scripts.mkdir()
+    shutil.copy(ROOT / "benches/reset.ngs", scripts)
+    script = (ROOT / "benches/rbl.ngs").read_text()
+    kept = [line for line in script.splitlines()
+            if not line.strip().startswith(("stop when", "resume"))]
+    assert len(kept) == len(script.splitlines()) - 4
+    (scripts / "rbl.ngs").write_text("\n".join(kept) + "\n")
+
+    cut = spice.figures(run_rbl("ss_m40", tmp_path / "cut"))
+    full = spice.figures(run_rbl("ss_m40", tmp_path / "full", changes=[
+        (".param shift  = {t_pre - t_rwlb}", ".param shift  = 0"),
+        (f'"{ROOT}/benches"', f'"{scripts}"')]))
+    assert "condition met" in (tmp_path / "cut/rbl.out").read_text()
+    assert "condition met" not in (tmp_path / "full/rbl.out").read_text()
+    print(f"cut {cut}\nfull {full}")
+    assert cut["t_droop_ns"] == pytest.approx(full["t_droop_ns"], rel=0.005)
+    for name in ("read1_droop_mv", "read_disturb_mv"):
+        assert cut[name] == pytest.approx(full[name], abs=1.0)
 
 
 def test_missing_droop_fails_without_figures(tmp_path):

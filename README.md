@@ -107,15 +107,18 @@ The retention bench holds the cell rail, the n-well, RBL, RWLB and X at a
 lowered rail with the word lines at 0 V, and takes the hold butterfly at
 that rail. It tries 0.9 V and 0.7 V, then bisects eight times between
 0.1 V and 0.7 V (between 0.7 V and 0.9 V if 0.7 V fails). After each
-rail the deck calls `python3 -m atitune.snm` through ngspice's `shell`
-and reads the rotated-axis SNM back, so the bisection and the post script
-use the same code. `vdd_ret` is the lowest rail tried whose SNM is at
-least snm_ret with every rail tried above it also passing, and the last
-bisection step is 0.6 V / 256 = 2.3 mV. A cell that fails at 0.9 V has
-no retention rail, and its run is void. The search is then repeated with
-gmin at 1e-16, and `gmin_move_mv` is the move of the rail between the two
-(finding R9). The row `retention_gmin_move` holds it to 10 mV on the 20
-samples at sf_m40 and fs_85.
+rail the deck calls `atitune.snm` through ngspice's `shell` and reads the
+rotated-axis SNM back, so the bisection and the post script use the same
+code. The script runs without site (`python -S`) on the interpreter that
+`python3` names, which the deck looks up once, because site's imports and
+a launcher such as pyenv's in front of `python3` took over half of each
+call. `vdd_ret` is the lowest rail tried whose SNM is at least snm_ret
+with every rail tried above it also passing, and the last bisection step
+is 0.6 V / 256 = 2.3 mV. A cell that fails at 0.9 V has no retention
+rail, and its run is void without a second pass. Otherwise the search is
+repeated with gmin at 1e-16, and `gmin_move_mv` is the move of the rail
+between the two (finding R9). The row `retention_gmin_move` holds it to
+10 mV on the 20 samples at sf_m40 and fs_85.
 
 The bottom of 0.1 V lies below the rail at every corner and at both gmin
 values, so each pass normally has a failing rail just below its result.
@@ -148,6 +151,15 @@ pulls RBL down through the RBL to RWLB coupling of 16 rows, further than
 the bench's precharge device restores in 2 ns at ss_m40. In
 `runs/rwlb_edge/report.md` the edge takes RBL from 0.900 V to 0.657 V,
 and it is back at only 0.696 V when the precharge is released.
+
+The reads need none of the 2 ns that the edge run leaves between the
+RWLB edge and the release of the precharge, so their precharge is
+released at 0.5 ns and RWL rises at 1 ns, against 2.5 ns and 3 ns in the
+edge run. The 0 read stops 1 mV past its target and the 1 read once its
+window of `t_droop_ns` has passed, by ngspice's `stop when`, rather than
+20 ns after RWL rises. ngspice keeps every time point up to a stop, so
+the figures are those of a run to the end, and a read that never reaches
+its event runs the full 20 ns and fails as before.
 
 The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
 1.70 ns in the CI run of e21881e. The slowest read of that run was at
