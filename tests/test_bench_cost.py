@@ -79,6 +79,13 @@ def test_point_with_every_run(tmp_path):
     cost.check_runs(tmp_path, "rbl", "ss_m40", 2)
 
 
+def test_run_share_of_a_sampled_point_leaves_out_the_nominal_run(tmp_path):
+    for name, seconds in (("ss_m40", 30.0), ("ss_m40_sample_1", 8.0), ("ss_m40_sample_2", 12.0)):
+        run_folder(tmp_path / "spec/rbl" / name, {"run.log.cmd": 100.0, "run.log": 100.0 + seconds})
+    assert cost.run_share(tmp_path, "rbl", "ss_m40", 2) == pytest.approx(10.0)
+    assert cost.run_share(tmp_path, "rbl", "ss_m40", 0) == pytest.approx(30.0)
+
+
 def test_point_without_a_sample_fails(tmp_path):
     point(tmp_path, ["ss_m40", "ss_m40_sample_1"])
     with pytest.raises(cost.CostError, match="ss_m40_sample_2"):
@@ -103,7 +110,8 @@ def rows(before_nominal=10.0, before_sampled=40.0, after_nominal=4.0, after_samp
             for corner, samples, value in (("tt_25", 0, nominal), ("ss_m40", 0, nominal),
                                            ("ss_m40", 2, sampled)):
                 found.append({"side": side, "bench": "rbl", "corner": corner,
-                              "samples": samples, "repeat": repeat, "core_s": value})
+                              "samples": samples, "repeat": repeat, "core_s": value,
+                              "run_s": value / 2})
     return found
 
 
@@ -118,7 +126,7 @@ def test_table_reads_back(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    ((",4.0\n", ",4.0x\n"), "unreadable row"),
+    ((",4.0,", ",4.0x,"), "unreadable row"),
     (("side,bench", "side,kind"), "columns"),
     ((f"# after {'b' * 40}", f"# after {'b' * 39}"), "garbled commit"),
     (("# command ", "# kommand "), "command"),
@@ -141,10 +149,9 @@ def test_missing_table_fails(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_sampled_point_is_shared_among_its_samples():
-    costs, spread = cost.per_run(rows(), "before", "rbl")
-    assert costs[("tt_25", 0)] == pytest.approx(10.0)
-    assert costs[("ss_m40", 2)] == pytest.approx(15.0)
-    assert spread == 0
+    costs = cost.per_run(rows(), "before", "rbl")
+    assert costs[("tt_25", 0)] == pytest.approx((10.0, 0.0, 5.0))
+    assert costs[("ss_m40", 2)] == pytest.approx((15.0, 0.0, 20.0))
 
 
 @pytest.mark.parametrize("sampled, fails", [(10.0, True), (10.001, False)])
@@ -169,8 +176,7 @@ def test_spread_is_the_widest_of_the_repeats_in_either_order(first, second):
     for row in table:
         if row["side"] == "before" and row["corner"] == "tt_25":
             row["core_s"] = first if row["repeat"] == 0 else second
-    _, spread = cost.per_run(table, "before", "rbl")
-    assert spread == pytest.approx(2.0 / 11.0)
+    assert cost.per_run(table, "before", "rbl")[("tt_25", 0)][1] == pytest.approx(2.0 / 11.0)
 
 
 # 10 and LIMIT spread by exactly SPREAD of their mean
@@ -187,7 +193,7 @@ def test_spread_just_past_its_limit_is_flagged(tmp_path, high, flagged):
     cost.write_table(path, table, cost.POINT_HEADER, {"before": BEFORE, "after": AFTER}, "run")
     cost.write_report(tmp_path / "report.md", path, tmp_path / "spec.csv")
     text = (tmp_path / "report.md").read_text()
-    assert ("rbl after" in text) == flagged
+    assert ("rbl tt_25 nominal after" in text) == flagged
     assert text.startswith(f"<!-- {cost.FIRST} -->")
 
 

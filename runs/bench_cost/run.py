@@ -118,6 +118,14 @@ def check_runs(out, bench, corner, samples):
             raise CostError(f"{folder}: no figure in its logs")
 
 
+def run_share(out, bench, corner, samples):
+    """Seconds of the point's own run folder, or the mean of its samples'."""
+    folders = run_folders(out, bench, corner, samples)
+    if samples:
+        folders = folders[1:]
+    return statistics.fmean(run_seconds(folder) for folder in folders)
+
+
 def sim_command(bench, corner, samples, out):
     return ["signoff", "sim", "signoff/pd12t.toml", bench, "--corner", corner,
             "--samples", str(samples), "-j", "1", "--out", str(out)]
@@ -148,11 +156,12 @@ def measure_points(trees, work, repeats, benches):
                 seconds = side_by_side(commands)
                 for side, value in zip(order, seconds):
                     check_runs(outs[side], bench, corner, samples)
+                    run = run_share(outs[side], bench, corner, samples)
                     rows.append({"side": side, "bench": bench, "corner": corner,
                                  "samples": samples, "repeat": repeat,
-                                 "core_s": f"{value:.3f}"})
+                                 "core_s": f"{value:.3f}", "run_s": f"{run:.3f}"})
                     print(f"{side:6} {bench:9} {corner:6} samples {samples} repeat {repeat}: "
-                          f"{value:.1f} core-s", flush=True)
+                          f"{value:.1f} core-s, run {run:.1f} s", flush=True)
     return rows
 
 
@@ -248,7 +257,9 @@ def read_table(path, header):
         raise CostError(f"{path.name}: no rows")
     for row in rows:
         try:
-            row["core_s"] = float(row["core_s"])
+            for key in ("core_s", "run_s"):
+                if key in row:
+                    row[key] = float(row[key])
             for key in ("samples", "repeat", "runs"):
                 if key in row:
                     row[key] = int(row[key])
@@ -257,13 +268,13 @@ def read_table(path, header):
     return rows, commits, command
 
 
-POINT_HEADER = ("side", "bench", "corner", "samples", "repeat", "core_s")
+POINT_HEADER = ("side", "bench", "corner", "samples", "repeat", "core_s", "run_s")
 SPEC_HEADER  = ("side", "bench", "runs", "core_s")
 
 
-def mean_of(rows, side, bench, corner, samples):
-    values = [row["core_s"] for row in rows if (row["side"], row["bench"], row["corner"],
-                                                row["samples"]) == (side, bench, corner, samples)]
+def mean_of(rows, side, bench, corner, samples, key="core_s"):
+    values = [row[key] for row in rows if (row["side"], row["bench"], row["corner"],
+                                           row["samples"]) == (side, bench, corner, samples)]
     if len(values) < 2:
         raise CostError(f"{side} {bench} {corner} samples {samples}: "
                         f"{len(values)} repeats, at least 2 needed")
@@ -272,22 +283,22 @@ def mean_of(rows, side, bench, corner, samples):
 
 
 def per_run(rows, side, bench):
-    """Mean core seconds per run of each point of a bench, and the largest
-    spread of its repeats. A sampled point runs the corner's nominal run
-    and SAMPLES samples, so the nominal sim is taken off and the rest
-    shared among the samples."""
-    costs, spreads = {}, []
+    """Mean core seconds per run of each point of a bench, the spread of
+    its repeats, and the mean seconds of its run folder. A sampled point
+    runs the corner's nominal run and SAMPLES samples, so the nominal sim
+    is taken off and the rest shared among the samples."""
+    costs = {}
     for corner, samples in points_of(bench):
         mean, spread = mean_of(rows, side, bench, corner, samples)
-        spreads.append(spread)
+        run, _ = mean_of(rows, side, bench, corner, samples, "run_s")
         if samples:
             nominal, _ = mean_of(rows, side, bench, corner, 0)
             if mean <= nominal:
                 raise CostError(f"{side} {bench}: the sim with samples at {corner} took "
                                 f"{mean:.2f} core-s, no more than its nominal run")
             mean = (mean - nominal) / samples
-        costs[(corner, samples)] = mean
-    return costs, max(spreads)
+        costs[(corner, samples)] = (mean, spread, run)
+    return costs
 
 
 # ----------------------------------------------------------------------
@@ -318,26 +329,30 @@ def point_section(rows, command):
         "",
         f"The table below was made by `{command}`.",
         "",
-        "| Bench | Cell | Point | Before (core-s) | After (core-s) | After / before |",
-        "|---|---|---|---|---|---|",
+        "| Bench | Cell | Point | Before (core-s) | After (core-s) | After / before | "
+        "Spread before | Spread after | Run before (s) | Run after (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     flagged = []
     for bench in BENCHES:
         if not any(row["bench"] == bench for row in rows):
             continue
-        before, spread_before = per_run(rows, "before", bench)
-        after, spread_after = per_run(rows, "after", bench)
+        before, after = per_run(rows, "before", bench), per_run(rows, "after", bench)
         for point in before:
-            lines.append(f"| {bench} | {CELLS[bench]} | {point_name(*point)} | "
-                         f"{before[point]:.2f} | {after[point]:.2f} | "
-                         f"{after[point] / before[point]:.2f} |")
-        for side, spread in (("before", spread_before), ("after", spread_after)):
-            if spread > SPREAD:
-                flagged.append(f"{bench} {side} ({100 * spread:.0f} %)")
+            (first, spread_first, run_first), (second, spread_second, run_second) = \
+                before[point], after[point]
+            lines.append(f"| {bench} | {CELLS[bench]} | {point_name(*point)} | {first:.2f} | "
+                         f"{second:.2f} | {second / first:.2f} | {100 * spread_first:.0f} % | "
+                         f"{100 * spread_second:.0f} % | {run_first:.2f} | {run_second:.2f} |")
+            flagged += [f"{bench} {point_name(*point)} {side}" for side, spread in
+                        (("before", spread_first), ("after", spread_second)) if spread > SPREAD]
     repeats = 1 + max(row["repeat"] for row in rows)
-    lines += ["", f"Each point ran {repeats} times."]
+    lines += ["", f"Each point ran {repeats} times. The spread is that of the repeats' sims, "
+              f"largest less smallest over their mean. The run seconds are the wall time of the "
+              f"point's run folder, from its run.log.cmd to its last file, or the mean of its "
+              f"samples' folders, and leave out signoff's own work."]
     if flagged:
-        lines.append("The repeats of these points spread by more than "
+        lines.append(f"The repeats of {len(flagged)} points spread by more than "
                      f"{100 * SPREAD:.0f} % of their mean: {', '.join(flagged)}.")
     else:
         lines.append(f"No point's repeats spread by more than {100 * SPREAD:.0f} % of their mean.")
