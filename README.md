@@ -110,9 +110,9 @@ that rail. It tries 0.9 V and 0.7 V, then bisects eight times between
 rail the deck calls `atitune.snm` through ngspice's `shell` and reads the
 rotated-axis SNM back, so the bisection and the post script use the same
 code. The script runs without site (`python -S`) on the interpreter that
-`python3` names, which the deck looks up once, because site's imports and
-a launcher such as pyenv's in front of `python3` took over half of each
-call. `vdd_ret` is the lowest rail tried whose SNM is at least snm_ret
+`python3` names, which the deck looks up once, so that neither site's
+imports nor a launcher in front of `python3`, such as pyenv's, is paid at
+every rail. `vdd_ret` is the lowest rail tried whose SNM is at least snm_ret
 with every rail tried above it also passing, and the last bisection step
 is 0.6 V / 256 = 2.3 mV. A cell that fails at 0.9 V has no retention
 rail, and its run is void without a second pass. Otherwise the search is
@@ -159,7 +159,10 @@ edge run. The 0 read stops 1 mV past its target and the 1 read once its
 window of `t_droop_ns` has passed, by ngspice's `stop when`, rather than
 20 ns after RWL rises. ngspice keeps every time point up to a stop, so
 the figures are those of a run to the end, and a read that never reaches
-its event runs the full 20 ns and fails as before.
+its event runs the full 20 ns and fails as before. `tests/test_rbl.py`
+runs the bench at ss_m40 once as it is and once with every read to its
+end at the edge run's timing, and requires the same figures within
+0.5 % for `t_droop_ns` and 1 mV for the others.
 
 The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
 1.70 ns in the CI run of e21881e. The slowest read of that run was at
