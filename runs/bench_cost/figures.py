@@ -162,7 +162,9 @@ def describe(figure, gap):
         return f"{100 * gap:.3f} %"
     if figure in EXACT:
         return "differs"
-    return f"{gap:.4g}"
+    if figure.endswith("_mv"):
+        return f"{gap:.4f} mV"
+    return f"{1e3 * gap:.4f} mV"
 
 
 def largest_rows(largest):

@@ -5,6 +5,7 @@
 
 import argparse
 import importlib.util
+import json
 import re
 import subprocess
 import sys
@@ -104,19 +105,30 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, default=ROOT / "build/parasitics")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cores of each sim")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report again from the sims in WORK")
     args = parser.parse_args()
 
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], check=True,
-                            capture_output=True, text=True).stdout.strip()
-    tree = prepare(args.work / "tree")
     outs = {name: args.work / name for name in ("rc", "c")}
-    tomls = {"rc": "signoff/pd12t.toml", "c": C_TOML}
-    commands = [(tree, ["signoff", "sim", tomls[name], *BENCHES, "-j", str(args.jobs),
-                        "--out", str(outs[name])], args.work / f"{name}.log")
-                for name in ("rc", "c")]
-    seconds = dict(zip(("rc", "c"), cost.side_by_side(commands)))
-    command = "runs/parasitics/run.py " + " ".join(
-        arg if arg != str(args.work) else "WORK" for arg in sys.argv[1:])
+    record = args.work / "sims.json"
+    if not args.report_only:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"], check=True,
+                                capture_output=True, text=True).stdout.strip()
+        tree = prepare(args.work / "tree")
+        tomls = {"rc": "signoff/pd12t.toml", "c": C_TOML}
+        commands = [(tree, ["signoff", "sim", tomls[name], *BENCHES, "-j", str(args.jobs),
+                            "--out", str(outs[name])], args.work / f"{name}.log")
+                    for name in ("rc", "c")]
+        seconds = dict(zip(("rc", "c"), cost.side_by_side(commands)))
+        command = "runs/parasitics/run.py " + " ".join(
+            arg if arg != str(args.work) else "WORK" for arg in sys.argv[1:])
+        record.write_text(json.dumps({"commit": commit, "command": command, **seconds}))
+    try:
+        sims = json.loads(record.read_text())
+        commit, command = sims["commit"], sims["command"]
+        seconds = {name: float(sims[name]) for name in ("rc", "c")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ParasiticsError(f"{record}: no record of the sims ({error})") from None
     misses = write_report(REPORT, outs["rc"], outs["c"], seconds, commit, command)
     print(f"wrote {REPORT.relative_to(ROOT)}, {len(misses)} misses")
 
