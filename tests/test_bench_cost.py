@@ -29,14 +29,48 @@ def run_folder(folder, times):
     return folder
 
 
+# Creation of run.log by folder, else at the time of its run.log.cmd
+CREATED = {}
+
+
+def created(path):
+    return CREATED.get(path.parent, (path.parent / "run.log.cmd").stat().st_mtime)
+
+
+@pytest.fixture(autouse=True)
+def creation_times(monkeypatch):
+    monkeypatch.setattr(cost, "birth_time", created)
+
+
 # ----------------------------------------------------------------------
 # Run folders of the spec stage
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("post, run", [(1007.0, 1005.0), (1005.0, 1007.0)])
 def test_run_seconds_end_at_the_last_file_in_either_order(tmp_path, post, run):
-    folder = run_folder(tmp_path, {"run.log.cmd": 1000.0, "run.log": run, "post.log": post})
+    folder = run_folder(tmp_path, {"run.log.cmd": 990.0, "run.log": run, "post.log": post})
+    CREATED[folder] = 1000.0
     assert cost.run_seconds(folder) == pytest.approx(7.0)
+
+
+def test_run_seconds_start_when_run_log_is_created_not_at_its_command(tmp_path):
+    # signoff writes the command of a queued run before the run starts
+    folder = run_folder(tmp_path, {"run.log.cmd": 900.0, "run.log": 1030.0})
+    CREATED[folder] = 1000.0
+    assert cost.run_seconds(folder) == pytest.approx(30.0)
+
+
+def test_birth_time_of_a_new_file(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    path = tmp_path / "run.log"
+    path.write_text("")
+    assert cost.birth_time(path) == pytest.approx(path.stat().st_mtime, abs=5)
+
+
+def test_missing_birth_time_fails(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    with pytest.raises(cost.CostError, match="no creation time"):
+        cost.birth_time(tmp_path / "missing")
 
 
 @pytest.mark.parametrize("missing", ["run.log.cmd", "run.log"])

@@ -169,18 +169,33 @@ def measure_points(trees, work, repeats, benches):
 # Spec stage
 # ----------------------------------------------------------------------
 
+def birth_time(path):
+    """Creation time of a file, which GNU stat reads by statx. A file
+    system that keeps none fails."""
+    result = subprocess.run(["stat", "--format=%.9W", str(path)], capture_output=True,
+                            text=True)
+    try:
+        value = float(result.stdout)
+    except ValueError:
+        value = 0.0
+    if result.returncode != 0 or value <= 0:
+        raise CostError(f"{path}: no creation time")
+    return value
+
+
 def run_seconds(folder):
-    """Wall seconds of one run folder, from its run.log.cmd to the last file
-    written in it. Each run is one single-threaded ngspice process and its
-    post, so this is close to its core seconds."""
+    """Wall seconds of one run folder, from the creation of its run.log to
+    the last file written in it. Each run is one single-threaded ngspice
+    process and its post, so this is close to its core seconds. signoff
+    writes run.log.cmd before a run waits for a core, so its time would
+    count the wait."""
     folder = Path(folder)
-    command = folder / "run.log.cmd"
-    if not command.is_file():
+    if not (folder / "run.log.cmd").is_file():
         raise CostError(f"{folder}: no run.log.cmd")
     if not (folder / "run.log").is_file():
         raise CostError(f"{folder}: no run.log")
     last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
-    return last - command.stat().st_mtime
+    return last - birth_time(folder / "run.log")
 
 
 def stage_seconds(spec, benches=BENCHES):
@@ -349,8 +364,8 @@ def point_section(rows, command):
     repeats = 1 + max(row["repeat"] for row in rows)
     lines += ["", f"Each point ran {repeats} times. The spread is that of the repeats' sims, "
               f"largest less smallest over their mean. The run seconds are the wall time of the "
-              f"point's run folder, from its run.log.cmd to its last file, or the mean of its "
-              f"samples' folders, and leave out signoff's own work."]
+              f"point's run folder, from the creation of its run.log to its last file, or the "
+              f"mean of its samples' folders, and leave out signoff's own work."]
     if flagged:
         lines.append(f"The repeats of {len(flagged)} points spread by more than "
                      f"{100 * SPREAD:.0f} % of their mean: {', '.join(flagged)}.")
@@ -373,8 +388,8 @@ def spec_section(rows, command):
         f"Both commits ran `signoff run signoff/pd12t.toml --only spec` side by side, made by "
         f"`{command}`. The total is the user and system seconds of each run and everything "
         f"under it. The seconds of a bench are summed over its run folders "
-        f"(build/signoff/pd12t/spec/BENCH/POINT), each taken as the wall time from its "
-        f"run.log.cmd to the last file written in it. Each run is one single-threaded "
+        f"(build/signoff/pd12t/spec/BENCH/POINT), each taken as the wall time from the "
+        f"creation of its run.log to the last file written in it. Each run is one single-threaded "
         f"ngspice process and its post script, so this is close to its core seconds.",
         "",
         "| Bench | Runs | Before (core-s) | After (core-s) | After / before |",
