@@ -191,12 +191,12 @@ def miss_rows(misses):
             for miss in misses]
 
 
-def write_report(path, first, second, command, title, names=("before", "after")):
+def write_report(path, first, second, about, title, names=("before", "after")):
     misses, largest, runs, compared = compare(first, second)
     lines = [f"<!-- {FIRST} -->", "", f"# {title}", "",
              f"Every figure of {runs} runs of the {names[0]} sim, {compared} values with the "
-             f"SNM at each retention rail, is compared with the {names[1]} "
-             f"sim, made by `{command}`. A figure is unchanged within 0.5 % for t_droop_ns, "
+             f"SNM at each retention rail, is compared with the {names[1]} sim. {about} "
+             f"A figure is unchanged within 0.5 % for t_droop_ns, "
              f"1 mV for the other continuous figures, exactly for flags, and the retention "
              f"rails on the SNM at each rail tried, within 1 mV.", "",
              "The largest difference of each figure is given below.", "",
@@ -219,9 +219,9 @@ def main():
     parser.add_argument("first", type=Path, help="signoff sim folder before")
     parser.add_argument("second", type=Path, help="signoff sim folder after")
     parser.add_argument("--out", type=Path, default=HERE / "figures.md")
-    parser.add_argument("--command", required=True, help="the sims, as the report names them")
+    parser.add_argument("--about", required=True, help="sentences that name the two sims")
     args = parser.parse_args()
-    misses = write_report(args.out, args.first, args.second, args.command,
+    misses = write_report(args.out, args.first, args.second, args.about,
                           "Figures before and after the bench changes")
     print(f"wrote {args.out}, {len(misses)} misses")
     return 1 if misses else 0
