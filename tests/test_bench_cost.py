@@ -29,12 +29,12 @@ def run_folder(folder, times):
     return folder
 
 
-# Creation of run.log by folder, else at the time of its run.log.cmd
+# Creation of a log by path, else at the time of its .cmd file
 CREATED = {}
 
 
 def created(path):
-    return CREATED.get(path.parent, (path.parent / "run.log.cmd").stat().st_mtime)
+    return CREATED.get(path, path.with_name(path.name + ".cmd").stat().st_mtime)
 
 
 @pytest.fixture(autouse=True)
@@ -46,18 +46,25 @@ def creation_times(monkeypatch):
 # Run folders of the spec stage
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("post, run", [(1007.0, 1005.0), (1005.0, 1007.0)])
-def test_run_seconds_end_at_the_last_file_in_either_order(tmp_path, post, run):
-    folder = run_folder(tmp_path, {"run.log.cmd": 990.0, "run.log": run, "post.log": post})
-    CREATED[folder] = 1000.0
+@pytest.mark.parametrize("run, post", [(5.0, 2.0), (2.0, 5.0)])
+def test_run_seconds_add_the_run_and_its_post(tmp_path, run, post):
+    folder = run_folder(tmp_path, {"run.log.cmd": 1000.0, "run.log": 1000.0 + run,
+                                   "post.log.cmd": 1100.0, "post.log": 1100.0 + post})
     assert cost.run_seconds(folder) == pytest.approx(7.0)
 
 
-def test_run_seconds_start_when_run_log_is_created_not_at_its_command(tmp_path):
-    # signoff writes the command of a queued run before the run starts
-    folder = run_folder(tmp_path, {"run.log.cmd": 900.0, "run.log": 1030.0})
-    CREATED[folder] = 1000.0
-    assert cost.run_seconds(folder) == pytest.approx(30.0)
+def test_run_seconds_leave_out_the_waits_for_a_core(tmp_path):
+    # signoff writes the command of a queued run, and of a post, ahead
+    folder = run_folder(tmp_path, {"run.log.cmd": 900.0, "run.log": 1030.0,
+                                   "post.log.cmd": 1030.0, "post.log": 1062.0})
+    CREATED[folder / "run.log"] = 1000.0
+    CREATED[folder / "post.log"] = 1060.0
+    assert cost.run_seconds(folder) == pytest.approx(32.0)
+
+
+def test_run_without_a_post(tmp_path):
+    folder = run_folder(tmp_path, {"run.log.cmd": 1000.0, "run.log": 1004.0})
+    assert cost.run_seconds(folder) == pytest.approx(4.0)
 
 
 def test_birth_time_of_a_new_file(tmp_path, monkeypatch):
@@ -73,9 +80,10 @@ def test_missing_birth_time_fails(tmp_path, monkeypatch):
         cost.birth_time(tmp_path / "missing")
 
 
-@pytest.mark.parametrize("missing", ["run.log.cmd", "run.log"])
-def test_run_without_its_command_or_log_fails(tmp_path, missing):
-    times = {"run.log.cmd": 1000.0, "run.log": 1004.0}
+@pytest.mark.parametrize("missing", ["run.log.cmd", "run.log", "post.log"])
+def test_run_without_its_command_or_a_log_fails(tmp_path, missing):
+    times = {"run.log.cmd": 1000.0, "run.log": 1004.0, "post.log.cmd": 1004.0,
+             "post.log": 1005.0}
     del times[missing]
     with pytest.raises(cost.CostError, match=missing):
         cost.run_seconds(run_folder(tmp_path, times))

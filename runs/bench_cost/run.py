@@ -184,18 +184,24 @@ def birth_time(path):
 
 
 def run_seconds(folder):
-    """Wall seconds of one run folder, from the creation of its run.log to
-    the last file written in it. Each run is one single-threaded ngspice
-    process and its post, so this is close to its core seconds. signoff
-    writes run.log.cmd before a run waits for a core, so its time would
-    count the wait."""
+    """Seconds of one run folder: its ngspice run and its post script, each
+    from the creation of its log to the log's last write. Each is one
+    single-threaded process, so this is close to their core seconds.
+    signoff writes run.log.cmd before a run waits for a core, and starts a
+    post only when a core is free, so the folder's first and last files
+    would count those waits."""
     folder = Path(folder)
     if not (folder / "run.log.cmd").is_file():
         raise CostError(f"{folder}: no run.log.cmd")
-    if not (folder / "run.log").is_file():
-        raise CostError(f"{folder}: no run.log")
-    last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
-    return last - birth_time(folder / "run.log")
+    seconds = 0.0
+    for step in ("run", "post"):
+        log = folder / f"{step}.log"
+        if not log.is_file():
+            if step == "post" and not (folder / "post.log.cmd").exists():
+                continue
+            raise CostError(f"{folder}: no {step}.log")
+        seconds += log.stat().st_mtime - birth_time(log)
+    return seconds
 
 
 def stage_seconds(spec, benches=BENCHES):
@@ -363,9 +369,9 @@ def point_section(rows, command):
                         (("before", spread_first), ("after", spread_second)) if spread > SPREAD]
     repeats = 1 + max(row["repeat"] for row in rows)
     lines += ["", f"Each point ran {repeats} times. The spread is that of the repeats' sims, "
-              f"largest less smallest over their mean. The run seconds are the wall time of the "
-              f"point's run folder, from the creation of its run.log to its last file, or the "
-              f"mean of its samples' folders, and leave out signoff's own work."]
+              f"largest less smallest over their mean. The run seconds are those of the point's "
+              f"ngspice run and post script, each from the creation of its log to the log's last "
+              f"write, or the mean of its samples', and leave out signoff's own work."]
     if flagged:
         lines.append(f"The repeats of {len(flagged)} points spread by more than "
                      f"{100 * SPREAD:.0f} % of their mean: {', '.join(flagged)}.")
@@ -388,9 +394,11 @@ def spec_section(rows, command):
         f"Both commits ran `signoff run signoff/pd12t.toml --only spec` side by side, made by "
         f"`{command}`. The total is the user and system seconds of each run and everything "
         f"under it. The seconds of a bench are summed over its run folders "
-        f"(build/signoff/pd12t/spec/BENCH/POINT), each taken as the wall time from the "
-        f"creation of its run.log to the last file written in it. Each run is one single-threaded "
-        f"ngspice process and its post script, so this is close to its core seconds.",
+        f"(build/signoff/pd12t/spec/BENCH/POINT), each taken as the wall time of its ngspice "
+        f"run and of its post script, from the creation of run.log and of post.log to their "
+        f"last writes. Each is one single-threaded process, so this is close to their core "
+        f"seconds. signoff starts a post only when a core is free, so the folder's first and "
+        f"last files would also count the wait.",
         "",
         "| Bench | Runs | Before (core-s) | After (core-s) | After / before |",
         "|---|---|---|---|---|",
