@@ -239,6 +239,33 @@ def test_spread_just_past_its_limit_is_flagged(tmp_path, high, flagged):
     assert text.startswith(f"<!-- {cost.FIRST} -->")
 
 
+def test_changes_are_listed_by_folder(tmp_path):
+    path = tmp_path / "points.csv"
+    cost.write_table(path, rows(), cost.POINT_HEADER, {"before": BEFORE, "after": AFTER}, "run")
+    for name, scale in (("1_first", 0.5), ("2_second", 0.25)):
+        table = [dict(row, core_s=row["core_s"] * (scale if row["side"] == "after" else 1))
+                 for row in rows(after_nominal=10.0, after_sampled=40.0)]
+        (tmp_path / "changes" / name).mkdir(parents=True)
+        cost.write_table(tmp_path / "changes" / name / "points.csv", table, cost.POINT_HEADER,
+                         {"before": BEFORE, "after": AFTER}, "run")
+    cost.write_report(tmp_path / "report.md", path, tmp_path / "spec.csv", tmp_path / "changes")
+    text = (tmp_path / "report.md").read_text()
+    assert "| 1_first | aaaaaaa | bbbbbbb New benches | rbl | tt_25 nominal | 10.00 | 5.00 | 0.50 |" \
+        in text
+    assert "| 2_second | aaaaaaa | bbbbbbb New benches | rbl | ss_m40, a sample | 15.00 | 3.75 | " \
+        "0.25 |" in text
+    assert text.index("1_first") < text.index("2_second")
+
+
+def test_change_folder_without_its_table_fails(tmp_path):
+    path = tmp_path / "points.csv"
+    cost.write_table(path, rows(), cost.POINT_HEADER, {"before": BEFORE, "after": AFTER}, "run")
+    (tmp_path / "changes/1_first").mkdir(parents=True)
+    with pytest.raises(cost.CostError, match="cannot be read"):
+        cost.write_report(tmp_path / "report.md", path, tmp_path / "spec.csv",
+                          tmp_path / "changes")
+
+
 def test_report_without_a_table_fails(tmp_path):
     with pytest.raises(cost.CostError, match="neither"):
         cost.write_report(tmp_path / "report.md", tmp_path / "points.csv",

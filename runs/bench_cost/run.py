@@ -414,7 +414,31 @@ def spec_section(rows, command):
     return lines
 
 
-def write_report(path=REPORT, points=POINTS, spec=SPEC):
+def change_section(folders):
+    """Core seconds of each change, from the points.csv of a folder per
+    change, in the order of the folders' names."""
+    lines = ["", "## 3. By change", "",
+             "Each change was measured on its own, as in section 1, from the commit before "
+             "it to its own commit, for the benches that it changes. The table below gives "
+             "each change's points, from the tables in the folders named.", "",
+             "| Folder | Before | After | Bench | Point | Before (core-s) | After (core-s) | "
+             "After / before |", "|---|---|---|---|---|---|---|---|"]
+    for folder in folders:
+        rows, commits, _ = read_table(folder / POINTS.name, POINT_HEADER)
+        for bench in BENCHES:
+            if not any(row["bench"] == bench for row in rows):
+                continue
+            before, after = per_run(rows, "before", bench), per_run(rows, "after", bench)
+            for point in before:
+                first, second = before[point][0], after[point][0]
+                lines.append(f"| {folder.name} | {short(commits, 'before')} | "
+                             f"{short(commits, 'after')} {commits['after'][1]} | {bench} | "
+                             f"{point_name(*point)} | {first:.2f} | {second:.2f} | "
+                             f"{second / first:.2f} |")
+    return lines
+
+
+def write_report(path=REPORT, points=POINTS, spec=SPEC, changes=None):
     sections, commits = [], None
     for table, header in ((points, POINT_HEADER), (spec, SPEC_HEADER)):
         if Path(table).exists():
@@ -439,6 +463,10 @@ def write_report(path=REPORT, points=POINTS, spec=SPEC):
             lines += point_section(rows, command)
         else:
             lines += spec_section(rows, command)
+    folders = sorted(path for path in Path(changes).iterdir() if path.is_dir()) \
+        if changes is not None and Path(changes).is_dir() else []
+    if folders:
+        lines += change_section(folders)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -448,8 +476,8 @@ def write_report(path=REPORT, points=POINTS, spec=SPEC):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--before", required=True)
-    parser.add_argument("--after", required=True)
+    parser.add_argument("--before")
+    parser.add_argument("--after")
     parser.add_argument("--work", type=Path, default=ROOT / "build/bench_cost")
     parser.add_argument("--repeats", type=int, default=2)
     parser.add_argument("--bench", default=",".join(BENCHES))
@@ -457,7 +485,16 @@ def main():
     parser.add_argument("--only-spec", action="store_true", help="keep points.csv")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="cores of each spec stage")
     parser.add_argument("--out", type=Path, default=HERE, help="folder of the tables and report")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report again from the tables in OUT")
     args = parser.parse_args()
+    if args.report_only:
+        write_report(args.out / REPORT.name, args.out / POINTS.name, args.out / SPEC.name,
+                     args.out / "changes")
+        print(f"wrote {args.out / REPORT.name}")
+        return
+    if not args.before or not args.after:
+        parser.error("--before and --after are needed to measure")
     if args.repeats < 2:
         parser.error("every point needs at least 2 repeats")
     benches = args.bench.split(",")
@@ -477,7 +514,7 @@ def main():
     if args.spec or args.only_spec:
         rows = measure_spec(trees, args.work, args.jobs)
         write_table(spec, rows, SPEC_HEADER, commits, command)
-    write_report(args.out / REPORT.name, points, spec)
+    write_report(args.out / REPORT.name, points, spec, args.out / "changes")
     print(f"wrote {args.out / REPORT.name}")
 
 
