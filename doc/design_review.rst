@@ -602,3 +602,96 @@ the pair schematic with the seed sizing.
      - ``tests/test_halfsel_bench.py::test_wla_edge_dip_against_hand``
      - tt_25: hand 22.28 mV against 29.22 mV (-24 %). sf_m40: hand
        22.55 mV against 20.86 mV (+8 %).
+
+6. Review of the pair, layout-aware netlists and bench repairs
+=============================================================
+
+The findings F1 to F4 and V1 to V5 are those of "Design review of the
+atitune plan", section 4. The bench repairs (issue 21, "Bench repairs
+before the search") hold F2, V2, F3, F4, V5 and V3. F1, V1 and V4 belong
+to the pair layout and the layout-aware netlists, which are not built yet
+(``atitune:pair_layout``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - F2
+     - The write bench reopened the written cell only with rewrites of its
+       own data. The probe sizing ``tests/cases/wm_weak_mxu.toml`` (MXU
+       0.6/0.15 um) gave 0.26719 V at sf_m40 and fails at 0.9 V when the
+       rewrites carry the other data.
+     - ``benches/wm.sp`` drives each column line of the written cell from
+       one PWL source that carries the write and every rewrite that
+       rises before t_res after WWL falls, each with the written or the
+       other data. Each polarity and window runs against every sequence
+       (``ss``, ``so``, ``os`` and ``oo`` at 10 ns), and a level writes
+       only when every sequence resolves.
+     - ``tests/test_wm_bench.py`` reads both column lines back from the
+       deck's sources for every polarity, window and sequence at t_cyc of
+       10, 12.5, 20 and 25 ns. At sf_m40 the probe sizing fails at 0.9 V
+       against ``os`` in every window and against ``oo`` in both wide
+       windows. The hand-built deck ``tests/cases/wm_weak_mxu_oo.sp``
+       (write 0, wide window, ``oo``) gives Q - QB at t_res of 0.783144 V
+       and a decision of -17.55 mV, as does the bench's run of the same
+       sequence.
+   * - V2
+     - With two rewrites before t_res, an MXU that leaves X low at the
+       first and lifts it by the second can push the cell back twice in a
+       mixed sequence, while each uniform sequence pushes once.
+     - All four sequences are run, the mixed ones included. At each level
+       of the bisection, at the full level and at the 0 V bracket, the
+       sequence that failed last runs first and a failing run ends the
+       level. ``benches/wm_short.ngs`` runs every sequence at both of its
+       levels.
+     - ``tests/test_wm_decision.py`` drives the timed loop with a stub
+       write over the 16 runs: the worst level and the longest resolve
+       time are picked on the first, a middle and the last run, four
+       stubs that differ only in the failing sequence give equal figures,
+       and a failure at VDD on any run gives 0 V with ``fails_at_vdd``.
+       On the seed, ``signoff sim signoff/pd12t.toml wm`` on 99463eb and
+       927d778 (71 runs each) printed every margin of every window
+       unchanged, and no other sequence resolved later than ``ss``.
+   * - F3
+     - With 1.0/0.15 um pull-downs at fs_85 the retention butterfly at the
+       0.325 V rail crosses five times, the SNM script refused it and the
+       run was void. The 21 failed retention units of the evaluator's
+       speed run had the same cause, at 5 to 21 crossings.
+     - A lobe lies between each two neighbouring crossings, and the SNM
+       is the smallest lobe by each method, because noise that closes any
+       of them loses a state. One crossing is a monostable cell with an
+       SNM of 0 V, and an even count, which the curves of a cell cannot
+       give, voids the run. Rails whose curves cross five times or more
+       are left out of the retention post's check for unconverged curves.
+     - ``tests/test_snm.py`` and ``tests/test_retention.py`` run the
+       five-crossing curve (``tests/cases/hold_five_crossings.txt``) by
+       both methods, in the rail script and in each retention pass, with
+       the smallest lobe first, last and inside. The 21 units, run again
+       alone on 8afa127, all give figures. The seed's 144 snm and
+       retention figures of ``signoff sim`` at tt_25, fs_85 and sf_m40
+       (two samples each) are unchanged. Two refusals of the write post
+       that a cell may draw are listed misses of ``tests/test_wm.py``.
+   * - F4
+     - At t_cyc = 20 ns the half-select bench failed at every corner with
+       "Timestep too small" at its stop time, and so did 22.5 and 25 ns.
+     - The transients step at most 10 ps rounded up to a multiple of
+       2^-74 s, whose sums are exact and run slightly ahead of the round
+       edge and stop times. With a step of exactly 1e-11 s the last point
+       fell more than 100 ulp short of the stop time. The write decision
+       takes a waveform that ends within 1e-9 of t_end, because ngspice
+       ended a write one ulp short of it at 17.5 ns.
+     - ``tests/test_bench_timing.py`` runs the half-select bench with its
+       post, the write bench with its post and the write short form at
+       sf_m40 at 12.5 and 20 ns, the short form also at 17.5 ns, and
+       requires the write bench to stop at 8 ns, where three rewrites
+       fall before t_res. The 71 half-select runs of ``signoff sim`` on
+       99463eb and 66347ba printed the same figures.
+   * - V5
+     - The write-timing study would have reported every cycle of 20 ns and
+       more as failing the half-select.
+     - As F4.
+     - As F4.
