@@ -553,9 +553,10 @@ corner.
 
 `runs/evaluator_check/report.md` compares every figure of the evaluator
 with `signoff sim --schematic` for the seed and the write probe, at tt_25,
-sf_m40 and ff_85, nominal and on sample 1, for every bench: all 487
-nominal figures and all 487 figures of sample 1 agree within 0.5 % or
-1 mV. signoff's values are the fixture
+sf_m40 and ff_85, nominal and on sample 1, for every bench. In its run on
+f173964, with the benches that run every rewrite sequence, all 547 nominal
+figures and all 547 figures of sample 1 agree within 0.5 % or 1 mV, and no
+unit failed. signoff's values are the fixture
 `tests/fixtures/evaluator_check/signoff_values.csv`, and
 `tests/test_evaluator_check.py` runs the snm bench live at sf_m40 against
 it. `tests/test_evaluate.py` runs a candidate after another candidate and

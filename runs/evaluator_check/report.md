@@ -2,8 +2,8 @@
 
 # Evaluator against signoff sim
 
-`signoff sim --schematic` ran on commit b769ed9 and `atitune evaluate` on
-commit d9f9d8c, in runs of runs/evaluator_check/run.py, for the benches
+`signoff sim --schematic` ran on commit f173964 and `atitune evaluate` on
+commit f173964, in runs of runs/evaluator_check/run.py, for the benches
 wm, leak, snm, retention, halfsel, rbl at tt_25, sf_m40, ff_85, nominal and sample 1, and
 the sizings seed and write_probe. Figures agree within 0.5 % or 1 mV (V and mV
 figures), and flags, counts and the indices of a worst case must be equal
@@ -17,8 +17,8 @@ netlists, whose sizes are numbers, in the table below.
 
 | Point | Figures | Agree | Not printed by the evaluator |
 |---|---|---|---|
-| nominal | 487 | 487 | 0 |
-| sample 1 | 487 | 487 | 0 |
+| nominal | 547 | 547 | 0 |
+| sample 1 | 547 | 547 | 0 |
 
 Evaluator units that failed: 0.
 
@@ -30,8 +30,8 @@ compared with those on the committed netlists in the table below.
 
 | Point | Figures | Agree | Not printed by the literal run |
 |---|---|---|---|
-| nominal | 487 | 474 | 0 |
-| sample 1 | 485 | 290 | 0 |
+| nominal | 547 | 534 | 0 |
+| sample 1 | 542 | 338 | 0 |
 
 The figures that differ are listed below, the parameter netlists first.
 - seed halfsel ff_85 seed 0 disturb: 0.0638267 against 0.0626016
@@ -74,4 +74,4 @@ The figures that differ are listed below, the parameter netlists first.
 - seed leak ff_85 seed 1 i_hold_na_00: 0.395735 against 0.588455
 - seed leak ff_85 seed 1 i_hold_na_01: 0.418245 against 0.631925
 - seed leak ff_85 seed 1 i_hold_na_10: 0.379746 against 0.53277
-- and 168 more
+- and 177 more
