@@ -266,6 +266,21 @@ def test_change_folder_without_its_table_fails(tmp_path):
                           tmp_path / "changes")
 
 
+@pytest.mark.parametrize("hosts, shown", [
+    (("AMD EPYC, 8 cores", "AMD EPYC, 8 cores"), "The machine was AMD EPYC, 8 cores"),
+    (("AMD EPYC, 8 cores", "AMD EPYC, 4 cores"), "do not name one machine"),
+    (("AMD EPYC, 8 cores", None), "do not name one machine"),
+    ((None, "AMD EPYC, 8 cores"), "do not name one machine"),
+])
+def test_report_names_the_machine_of_both_tables(tmp_path, hosts, shown):
+    cost.write_table(tmp_path / "points.csv", rows(), cost.POINT_HEADER,
+                     {"before": BEFORE, "after": AFTER}, "run", hosts[0])
+    cost.write_table(tmp_path / "spec.csv", spec_rows(), cost.SPEC_HEADER,
+                     {"before": BEFORE, "after": AFTER}, "run", hosts[1])
+    cost.write_report(tmp_path / "report.md", tmp_path / "points.csv", tmp_path / "spec.csv")
+    assert shown in (tmp_path / "report.md").read_text()
+
+
 def test_report_without_a_table_fails(tmp_path):
     with pytest.raises(cost.CostError, match="neither"):
         cost.write_report(tmp_path / "report.md", tmp_path / "points.csv",

@@ -236,12 +236,31 @@ def measure_spec(trees, work, jobs):
 # Tables
 # ----------------------------------------------------------------------
 
-def write_table(path, rows, header, commits, command):
+def machine():
+    """CPU model and core count of this machine."""
+    try:
+        lines = Path("/proc/cpuinfo").read_text().splitlines()
+    except OSError:
+        lines = []
+    models = [line.partition(":")[2].strip() for line in lines if line.startswith("model name")]
+    return f"{models[0] if models else 'unknown CPU'}, {os.cpu_count()} cores"
+
+
+def machine_of(path):
+    """The machine line of a table, or None."""
+    found = [line[len("# machine "):] for line in Path(path).read_text().splitlines()
+             if line.startswith("# machine ")]
+    return found[0] if found else None
+
+
+def write_table(path, rows, header, commits, command, host=None):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {FIRST}\n")
         for side, (full, subject) in commits.items():
             handle.write(f"# {side} {full} {subject}\n")
         handle.write(f"# command {command}\n")
+        if host:
+            handle.write(f"# machine {host}\n")
         writer = csv.DictWriter(handle, fieldnames=header, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
@@ -457,6 +476,12 @@ def write_report(path=REPORT, points=POINTS, spec=SPEC, changes=None):
              "| Side | Commit | Subject |", "|---|---|---|"]
     lines += [f"| {side} | {short(commits, side)} | {commits[side][1]} |"
               for side in ("before", "after")]
+    hosts = {machine_of(table) for table in (points, spec) if Path(table).exists()}
+    if len(hosts) == 1 and None not in hosts:
+        lines += ["", f"The machine was {hosts.pop()}, which other work shared while the "
+                      f"tables were made."]
+    else:
+        lines += ["", "The tables do not name one machine."]
     lines.append("")
     for header, rows, command in sections:
         if header == POINT_HEADER:
@@ -510,10 +535,10 @@ def main():
     points, spec = args.out / POINTS.name, args.out / SPEC.name
     if not args.only_spec:
         rows = measure_points(trees, args.work, args.repeats, benches)
-        write_table(points, rows, POINT_HEADER, commits, command)
+        write_table(points, rows, POINT_HEADER, commits, command, machine())
     if args.spec or args.only_spec:
         rows = measure_spec(trees, args.work, args.jobs)
-        write_table(spec, rows, SPEC_HEADER, commits, command)
+        write_table(spec, rows, SPEC_HEADER, commits, command, machine())
     write_report(args.out / REPORT.name, points, spec, args.out / "changes")
     print(f"wrote {args.out / REPORT.name}")
 
