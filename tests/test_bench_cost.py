@@ -250,10 +250,9 @@ def test_changes_are_listed_by_folder(tmp_path):
                          {"before": BEFORE, "after": AFTER}, "run")
     cost.write_report(tmp_path / "report.md", path, tmp_path / "spec.csv", tmp_path / "changes")
     text = (tmp_path / "report.md").read_text()
-    assert "| 1_first | aaaaaaa | bbbbbbb New benches | rbl | tt_25 nominal | 10.00 | 5.00 | 0.50 |" \
-        in text
-    assert "| 2_second | aaaaaaa | bbbbbbb New benches | rbl | ss_m40, a sample | 15.00 | 3.75 | " \
-        "0.25 |" in text
+    assert "| 1_first | aaaaaaa | bbbbbbb | New benches |" in text
+    assert "| 1_first | rbl | tt_25 nominal | 10.00 | 5.00 | 0.50 |" in text
+    assert "| 2_second | rbl | ss_m40, a sample | 15.00 | 3.75 | 0.25 |" in text
     assert text.index("1_first") < text.index("2_second")
 
 

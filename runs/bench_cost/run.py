@@ -436,24 +436,27 @@ def spec_section(rows, command):
 def change_section(folders):
     """Core seconds of each change, from the points.csv of a folder per
     change, in the order of the folders' names."""
+    tables = [(folder, *read_table(folder / POINTS.name, POINT_HEADER)[:2])
+              for folder in folders]
     lines = ["", "## 3. By change", "",
              "Each change was measured on its own, as in section 1, from the commit before "
-             "it to its own commit, for the benches that it changes. The table below gives "
-             "each change's points, from the tables in the folders named.", "",
-             "| Folder | Before | After | Bench | Point | Before (core-s) | After (core-s) | "
-             "After / before |", "|---|---|---|---|---|---|---|---|"]
-    for folder in folders:
-        rows, commits, _ = read_table(folder / POINTS.name, POINT_HEADER)
+             "it to its own commit, for the benches that it changes. The changes and their "
+             "folders under changes/ are listed below.", "",
+             "| Folder | Before | After | Subject |", "|---|---|---|---|"]
+    lines += [f"| {folder.name} | {short(commits, 'before')} | {short(commits, 'after')} | "
+              f"{commits['after'][1]} |" for folder, _, commits in tables]
+    lines += ["", "The core seconds of each change's points are given below.", "",
+              "| Folder | Bench | Point | Before (core-s) | After (core-s) | After / before |",
+              "|---|---|---|---|---|---|"]
+    for folder, rows, _ in tables:
         for bench in BENCHES:
             if not any(row["bench"] == bench for row in rows):
                 continue
             before, after = per_run(rows, "before", bench), per_run(rows, "after", bench)
             for point in before:
                 first, second = before[point][0], after[point][0]
-                lines.append(f"| {folder.name} | {short(commits, 'before')} | "
-                             f"{short(commits, 'after')} {commits['after'][1]} | {bench} | "
-                             f"{point_name(*point)} | {first:.2f} | {second:.2f} | "
-                             f"{second / first:.2f} |")
+                lines.append(f"| {folder.name} | {bench} | {point_name(*point)} | {first:.2f} | "
+                             f"{second:.2f} | {second / first:.2f} |")
     return lines
 
 
