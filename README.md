@@ -112,13 +112,14 @@ rotated-axis SNM back, so the bisection and the post script use the same
 code. The script runs without site (`python -S`) on the interpreter that
 `python3` names, which the deck looks up once, so that neither site's
 imports nor a launcher in front of `python3`, such as pyenv's, is paid at
-every rail. `vdd_ret` is the lowest rail tried whose SNM is at least snm_ret
-with every rail tried above it also passing, and the last bisection step
-is 0.6 V / 256 = 2.3 mV. A cell that fails at 0.9 V has no retention
-rail, and its run is void without a second pass. Otherwise the search is
-repeated with gmin at 1e-16, and `gmin_move_mv` is the move of the rail
-between the two (finding R9). The row `retention_gmin_move` holds it to
-10 mV on the 20 samples at sf_m40 and fs_85.
+every rail. `vdd_ret` is the lowest rail tried whose SNM is at least
+snm_ret with every rail tried above it also passing, and the last
+bisection step is 0.6 V / 256 = 2.3 mV. A cell that fails at 0.9 V has
+no retention rail, and its run is void without a second pass. Otherwise
+the search is repeated with gmin at 1e-16, and `gmin_move_mv` is the
+move of the rail between the two (finding R9). The row
+`retention_gmin_move` holds it to 10 mV on the 20 samples at sf_m40 and
+fs_85.
 
 The bottom of 0.1 V lies below the rail at every corner and at both gmin
 values, so each pass normally has a failing rail just below its result.
@@ -162,7 +163,11 @@ the figures are those of a run to the end, and a read that never reaches
 its event runs the full 20 ns and fails as before. `tests/test_rbl.py`
 runs the bench at ss_m40 once as it is and once with every read to its
 end at the edge run's timing, and requires the same figures within
-0.5 % for `t_droop_ns` and 1 mV for the others.
+0.5 % for `t_droop_ns` and 1 mV for the others. In
+`runs/bench_cost/figures.md` every figure of the 173 runs of the snm,
+retention and rbl benches in `signoff sim` on the sources of 99463eb
+agrees with the same runs on the sources of 9623e6d, whose benches are
+those of 7128aac, and `t_droop_ns` moves by at most 0.001 %.
 
 The locked `rbl_droop` row is stated at ss_m40 only, where the droop took
 1.70 ns in the CI run of e21881e. The slowest read of that run was at
