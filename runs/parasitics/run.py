@@ -78,8 +78,9 @@ def write_report(path, rc, c, seconds, commit, command):
              f"other continuous figures, exact flags, and the retention rails on the SNM at "
              f"each rail tried, within 1 mV. {runs} runs were compared, {compared} values with "
              f"the SNM at each retention rail.", "",
-             "The core seconds of each sim, and of each bench from its run folders, are "
-             "given below.", "",
+             "The core seconds of each sim are given below, with the seconds of each bench, "
+             "summed over its runs' ngspice and post processes, each from the creation of its "
+             "log to the log's last write.", "",
              "| Parasitics | Sim (core-s) | snm (s) | retention (s) | rbl (s) |",
              "|---|---|---|---|---|"]
     for name in ("rc", "c"):

@@ -4,12 +4,12 @@
 
 Signoff's default parasitics "c" may replace "rc" for the bitcell only where every figure of the snm, retention and rbl benches agrees between the two, at every corner and on the sampled corners. Both sims ran side by side on commit 9623e6d, made by `runs/parasitics/run.py --work WORK -j 1`: `signoff sim signoff/pd12t.toml snm retention rbl` for "rc" and the same with build/pd12t_c.toml, a copy whose pd12t cell has parasitics = "c", for "c". The bounds are 0.5 % for t_droop_ns, 1 mV for the other continuous figures, exact flags, and the retention rails on the SNM at each rail tried, within 1 mV. 173 runs were compared, 2640 values with the SNM at each retention rail.
 
-The core seconds of each sim, and of each bench from its run folders, are given below.
+The core seconds of each sim are given below, with the seconds of each bench, summed over its runs' ngspice and post processes, each from the creation of its log to the log's last write.
 
 | Parasitics | Sim (core-s) | snm (s) | retention (s) | rbl (s) |
 |---|---|---|---|---|
-| rc | 1064 | 395 | 1299 | 429 |
-| c | 471 | 148 | 620 | 176 |
+| rc | 1064 | 188 | 649 | 220 |
+| c | 471 | 68 | 308 | 90 |
 
 The largest difference of each figure, "c" against "rc", is given below.
 
