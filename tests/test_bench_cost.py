@@ -250,10 +250,9 @@ def test_changes_are_listed_by_folder(tmp_path):
                          {"before": BEFORE, "after": AFTER}, "run")
     cost.write_report(tmp_path / "report.md", path, tmp_path / "spec.csv", tmp_path / "changes")
     text = (tmp_path / "report.md").read_text()
-    assert "| 1_first | aaaaaaa | bbbbbbb New benches | rbl | tt_25 nominal | 10.00 | 5.00 | 0.50 |" \
-        in text
-    assert "| 2_second | aaaaaaa | bbbbbbb New benches | rbl | ss_m40, a sample | 15.00 | 3.75 | " \
-        "0.25 |" in text
+    assert "| 1_first | aaaaaaa | bbbbbbb | New benches |" in text
+    assert "| 1_first | rbl | tt_25 nominal | 10.00 | 5.00 | 0.50 |" in text
+    assert "| 2_second | rbl | ss_m40, a sample | 15.00 | 3.75 | 0.25 |" in text
     assert text.index("1_first") < text.index("2_second")
 
 
@@ -264,6 +263,21 @@ def test_change_folder_without_its_table_fails(tmp_path):
     with pytest.raises(cost.CostError, match="cannot be read"):
         cost.write_report(tmp_path / "report.md", path, tmp_path / "spec.csv",
                           tmp_path / "changes")
+
+
+@pytest.mark.parametrize("hosts, shown", [
+    (("AMD EPYC, 8 cores", "AMD EPYC, 8 cores"), "The machine was AMD EPYC, 8 cores"),
+    (("AMD EPYC, 8 cores", "AMD EPYC, 4 cores"), "do not name one machine"),
+    (("AMD EPYC, 8 cores", None), "do not name one machine"),
+    ((None, "AMD EPYC, 8 cores"), "do not name one machine"),
+])
+def test_report_names_the_machine_of_both_tables(tmp_path, hosts, shown):
+    cost.write_table(tmp_path / "points.csv", rows(), cost.POINT_HEADER,
+                     {"before": BEFORE, "after": AFTER}, "run", hosts[0])
+    cost.write_table(tmp_path / "spec.csv", spec_rows(), cost.SPEC_HEADER,
+                     {"before": BEFORE, "after": AFTER}, "run", hosts[1])
+    cost.write_report(tmp_path / "report.md", tmp_path / "points.csv", tmp_path / "spec.csv")
+    assert shown in (tmp_path / "report.md").read_text()
 
 
 def test_report_without_a_table_fails(tmp_path):

@@ -236,12 +236,31 @@ def measure_spec(trees, work, jobs):
 # Tables
 # ----------------------------------------------------------------------
 
-def write_table(path, rows, header, commits, command):
+def machine():
+    """CPU model and core count of this machine."""
+    try:
+        lines = Path("/proc/cpuinfo").read_text().splitlines()
+    except OSError:
+        lines = []
+    models = [line.partition(":")[2].strip() for line in lines if line.startswith("model name")]
+    return f"{models[0] if models else 'unknown CPU'}, {os.cpu_count()} cores"
+
+
+def machine_of(path):
+    """The machine line of a table, or None."""
+    found = [line[len("# machine "):] for line in Path(path).read_text().splitlines()
+             if line.startswith("# machine ")]
+    return found[0] if found else None
+
+
+def write_table(path, rows, header, commits, command, host=None):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {FIRST}\n")
         for side, (full, subject) in commits.items():
             handle.write(f"# {side} {full} {subject}\n")
         handle.write(f"# command {command}\n")
+        if host:
+            handle.write(f"# machine {host}\n")
         writer = csv.DictWriter(handle, fieldnames=header, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
@@ -417,24 +436,27 @@ def spec_section(rows, command):
 def change_section(folders):
     """Core seconds of each change, from the points.csv of a folder per
     change, in the order of the folders' names."""
+    tables = [(folder, *read_table(folder / POINTS.name, POINT_HEADER)[:2])
+              for folder in folders]
     lines = ["", "## 3. By change", "",
              "Each change was measured on its own, as in section 1, from the commit before "
-             "it to its own commit, for the benches that it changes. The table below gives "
-             "each change's points, from the tables in the folders named.", "",
-             "| Folder | Before | After | Bench | Point | Before (core-s) | After (core-s) | "
-             "After / before |", "|---|---|---|---|---|---|---|---|"]
-    for folder in folders:
-        rows, commits, _ = read_table(folder / POINTS.name, POINT_HEADER)
+             "it to its own commit, for the benches that it changes. The changes and their "
+             "folders under changes/ are listed below.", "",
+             "| Folder | Before | After | Subject |", "|---|---|---|---|"]
+    lines += [f"| {folder.name} | {short(commits, 'before')} | {short(commits, 'after')} | "
+              f"{commits['after'][1]} |" for folder, _, commits in tables]
+    lines += ["", "The core seconds of each change's points are given below.", "",
+              "| Folder | Bench | Point | Before (core-s) | After (core-s) | After / before |",
+              "|---|---|---|---|---|---|"]
+    for folder, rows, _ in tables:
         for bench in BENCHES:
             if not any(row["bench"] == bench for row in rows):
                 continue
             before, after = per_run(rows, "before", bench), per_run(rows, "after", bench)
             for point in before:
                 first, second = before[point][0], after[point][0]
-                lines.append(f"| {folder.name} | {short(commits, 'before')} | "
-                             f"{short(commits, 'after')} {commits['after'][1]} | {bench} | "
-                             f"{point_name(*point)} | {first:.2f} | {second:.2f} | "
-                             f"{second / first:.2f} |")
+                lines.append(f"| {folder.name} | {bench} | {point_name(*point)} | {first:.2f} | "
+                             f"{second:.2f} | {second / first:.2f} |")
     return lines
 
 
@@ -457,6 +479,12 @@ def write_report(path=REPORT, points=POINTS, spec=SPEC, changes=None):
              "| Side | Commit | Subject |", "|---|---|---|"]
     lines += [f"| {side} | {short(commits, side)} | {commits[side][1]} |"
               for side in ("before", "after")]
+    hosts = {machine_of(table) for table in (points, spec) if Path(table).exists()}
+    if len(hosts) == 1 and None not in hosts:
+        lines += ["", f"The machine was {hosts.pop()}, which other work shared while the "
+                      f"tables were made."]
+    else:
+        lines += ["", "The tables do not name one machine."]
     lines.append("")
     for header, rows, command in sections:
         if header == POINT_HEADER:
@@ -510,10 +538,10 @@ def main():
     points, spec = args.out / POINTS.name, args.out / SPEC.name
     if not args.only_spec:
         rows = measure_points(trees, args.work, args.repeats, benches)
-        write_table(points, rows, POINT_HEADER, commits, command)
+        write_table(points, rows, POINT_HEADER, commits, command, machine())
     if args.spec or args.only_spec:
         rows = measure_spec(trees, args.work, args.jobs)
-        write_table(spec, rows, SPEC_HEADER, commits, command)
+        write_table(spec, rows, SPEC_HEADER, commits, command, machine())
     write_report(args.out / REPORT.name, points, spec, args.out / "changes")
     print(f"wrote {args.out / REPORT.name}")
 
