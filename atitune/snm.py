@@ -2,6 +2,8 @@
 # snm.py   static noise margin of a butterfly, two ways
 # ======================================================================
 
+# The retention bench runs this module at every rail without site
+# (python -S), so it and atitune.readers import the standard library only.
 import bisect
 import math
 import sys

@@ -195,9 +195,12 @@ The timed loop and the choice of the worst case are in
 `wm.sp` names, so that a test can drive it with a stub. A
 write counts when Q - QB, in the sense of the new data, stays at or above
 0.8 VDD from t_res after WWL falls to half a cycle later
-(`benches/resolved.ngs`). The column line edges may lead the matching WWL
-edge by up to 0.5 ns and may not lag it, so each polarity is run with the
-widest and the narrowest window.
+(`benches/resolved.ngs`). A waveform that ends short of that time is a
+failed run. ngspice may end a run up to 100 ulp short of its stop time,
+and at a cycle of 17.5 ns it ended a write one ulp short, so the end is
+judged to 1e-9 of that time. The column line edges may lead the matching
+WWL edge by up to 0.5 ns and may not lag it, so each polarity is run with
+the widest and the narrowest window.
 
 Until t_res after WWL falls, writes to other rows of the same column pulse
 the written cell's column lines every t_cyc, and each of them carries
