@@ -7,52 +7,52 @@ The benches ran before and after on the commits below, each in a project copy (`
 | Side | Commit | Subject |
 |---|---|---|
 | before | 99463eb | Name the netlist templates among the keys of the evaluator's table and reflow its section |
-| after | 7128aac | Run the bitline reads 2 ns earlier, test them against full reads, and describe the faster rbl and retention runs |
+| after | 8ab6740 | Merge branch 'issue21-speed' |
 
-The tables do not name one machine.
+The machine was AMD EPYC, 8 cores, which other work shared while the tables were made.
 
 ## 1. Core seconds of one run
 
 Each point is one `signoff sim signoff/pd12t.toml BENCH --corner C --samples N -j 1`, with the before and after points started together so that they share the load of the machine, and their order swapped on every other repeat. The core seconds of a point are the user and system seconds of the sim and every process under it (`os.wait4`, the account of `getrusage(RUSAGE_CHILDREN)`). They include signoff's own work for the sim, chiefly the extraction of the bitcell and the reading of the library. A sampled point runs the corner's nominal run and samples 1 and 2, so its figure is its sim less the nominal sim at that corner, halved, the mean of the two samples. The leak rows draw no samples. Every figure is the mean of the repeats.
 
-The table below was made by `runs/bench_cost/run.py --before 99463eb --after 7128aac --repeats 2 --spec -j 1 --work WORK`.
+The table below was made by `runs/bench_cost/run.py --before 99463eb --after 8ab6740 --repeats 2 --spec -j 3 --work WORK`.
 
 | Bench | Cell | Point | Before (core-s) | After (core-s) | After / before | Spread before | Spread after | Run before (s) | Run after (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| snm | pd12t extracted | tt_25 nominal | 4.22 | 4.19 | 0.99 | 8 % | 3 % | 2.76 | 2.70 |
-| snm | pd12t extracted | ss_m40 nominal | 4.58 | 4.58 | 1.00 | 16 % | 13 % | 2.98 | 3.08 |
-| snm | pd12t extracted | tt_25, a sample | 3.24 | 3.25 | 1.00 | 4 % | 6 % | 3.08 | 3.07 |
-| retention | pd12t extracted | tt_25 nominal | 12.11 | 10.23 | 0.84 | 1 % | 4 % | 10.54 | 8.65 |
-| retention | pd12t extracted | ss_m40 nominal | 13.46 | 11.64 | 0.86 | 8 % | 7 % | 11.88 | 10.09 |
-| retention | pd12t extracted | tt_25, a sample | 10.76 | 8.82 | 0.82 | 3 % | 2 % | 10.56 | 8.81 |
-| rbl | pd12t extracted | tt_25 nominal | 30.68 | 6.85 | 0.22 | 1 % | 4 % | 28.91 | 5.24 |
-| rbl | pd12t extracted | ss_m40 nominal | 30.63 | 8.21 | 0.27 | 13 % | 17 % | 28.88 | 6.51 |
-| rbl | pd12t extracted | ss_m40, a sample | 27.95 | 8.04 | 0.29 | 4 % | 15 % | 28.30 | 7.67 |
-| wm | pd12t_pair schematic | tt_25 nominal | 18.05 | 18.11 | 1.00 | 0 % | 2 % | 17.22 | 17.22 |
-| wm | pd12t_pair schematic | ss_m40 nominal | 12.51 | 12.50 | 1.00 | 1 % | 0 % | 11.64 | 11.63 |
-| wm | pd12t_pair schematic | ss_m40, a sample | 10.97 | 10.97 | 1.00 | 2 % | 2 % | 10.68 | 10.74 |
-| leak | pd12t_pair schematic | tt_25 nominal | 1.37 | 1.31 | 0.96 | 3 % | 4 % | 0.47 | 0.48 |
-| leak | pd12t_pair schematic | ss_m40 nominal | 1.36 | 1.36 | 1.00 | 6 % | 0 % | 0.50 | 0.51 |
-| halfsel | pd12t_pair schematic | tt_25 nominal | 4.85 | 4.88 | 1.01 | 4 % | 3 % | 3.88 | 3.90 |
-| halfsel | pd12t_pair schematic | ss_m40 nominal | 4.79 | 4.71 | 0.98 | 9 % | 8 % | 3.75 | 3.78 |
-| halfsel | pd12t_pair schematic | tt_25, a sample | 3.82 | 3.85 | 1.01 | 7 % | 8 % | 3.81 | 3.84 |
+| snm | pd12t extracted | tt_25 nominal | 4.89 | 4.69 | 0.96 | 21 % | 11 % | 2.86 | 2.88 |
+| snm | pd12t extracted | ss_m40 nominal | 4.74 | 4.69 | 0.99 | 11 % | 7 % | 2.99 | 3.00 |
+| snm | pd12t extracted | tt_25, a sample | 3.63 | 3.69 | 1.02 | 22 % | 22 % | 3.39 | 3.30 |
+| retention | pd12t extracted | tt_25 nominal | 13.27 | 11.16 | 0.84 | 14 % | 10 % | 11.50 | 9.25 |
+| retention | pd12t extracted | ss_m40 nominal | 14.05 | 12.05 | 0.86 | 3 % | 4 % | 12.30 | 10.36 |
+| retention | pd12t extracted | tt_25, a sample | 12.58 | 10.42 | 0.83 | 10 % | 15 % | 12.12 | 10.30 |
+| rbl | pd12t extracted | tt_25 nominal | 31.10 | 7.50 | 0.24 | 3 % | 12 % | 29.20 | 5.53 |
+| rbl | pd12t extracted | ss_m40 nominal | 31.51 | 8.31 | 0.26 | 9 % | 14 % | 29.66 | 6.53 |
+| rbl | pd12t extracted | ss_m40, a sample | 32.55 | 8.07 | 0.25 | 4 % | 7 % | 32.58 | 7.93 |
+| wm | pd12t_pair schematic | tt_25 nominal | 20.47 | 22.61 | 1.10 | 8 % | 0 % | 19.24 | 21.36 |
+| wm | pd12t_pair schematic | ss_m40 nominal | 13.83 | 5.06 | 0.37 | 11 % | 23 % | 12.59 | 3.87 |
+| wm | pd12t_pair schematic | ss_m40, a sample | 10.39 | 3.32 | 0.32 | 4 % | 4 % | 10.85 | 3.45 |
+| leak | pd12t_pair schematic | tt_25 nominal | 1.45 | 1.43 | 0.99 | 12 % | 10 % | 0.56 | 0.51 |
+| leak | pd12t_pair schematic | ss_m40 nominal | 1.39 | 1.41 | 1.01 | 2 % | 3 % | 0.53 | 0.52 |
+| halfsel | pd12t_pair schematic | tt_25 nominal | 4.99 | 5.01 | 1.00 | 7 % | 8 % | 3.96 | 4.06 |
+| halfsel | pd12t_pair schematic | ss_m40 nominal | 4.76 | 4.77 | 1.00 | 5 % | 10 % | 3.84 | 3.80 |
+| halfsel | pd12t_pair schematic | tt_25, a sample | 3.89 | 3.97 | 1.02 | 13 % | 12 % | 3.85 | 3.84 |
 
 Each point ran 2 times. The spread is that of the repeats' sims, largest less smallest over their mean. The run seconds are those of the point's ngspice run and post script, each from the creation of its log to the log's last write, or the mean of its samples', and leave out signoff's own work.
-The repeats of 5 points spread by more than 10 % of their mean: snm ss_m40 nominal before, snm ss_m40 nominal after, rbl ss_m40 nominal before, rbl ss_m40 nominal after, rbl ss_m40, a sample after.
+The repeats of 16 points spread by more than 10 % of their mean: snm tt_25 nominal before, snm tt_25 nominal after, snm ss_m40 nominal before, snm tt_25, a sample before, snm tt_25, a sample after, retention tt_25 nominal before, retention tt_25 nominal after, retention tt_25, a sample before, retention tt_25, a sample after, rbl tt_25 nominal after, rbl ss_m40 nominal after, wm ss_m40 nominal before, wm ss_m40 nominal after, leak tt_25 nominal before, halfsel tt_25, a sample before, halfsel tt_25, a sample after.
 
 ## 2. Spec stage
 
-Both commits ran `signoff run signoff/pd12t.toml --only spec` side by side, made by `runs/bench_cost/run.py --before 99463eb --after 7128aac --repeats 2 --spec -j 1 --work WORK`. The total is the user and system seconds of each run and everything under it. The seconds of a bench are summed over its run folders (build/signoff/pd12t/spec/BENCH/POINT), each taken as the wall time of its ngspice run and of its post script, from the creation of run.log and of post.log to their last writes. Each is one single-threaded process, so this is close to their core seconds. signoff starts a post only when a core is free, so the folder's first and last files would also count the wait.
+Both commits ran `signoff run signoff/pd12t.toml --only spec` side by side, made by `runs/bench_cost/run.py --before 99463eb --after 8ab6740 --repeats 2 --spec -j 3 --work WORK`. The total is the user and system seconds of each run and everything under it. The seconds of a bench are summed over its run folders (build/signoff/pd12t/spec/BENCH/POINT), each taken as the wall time of its ngspice run and of its post script, from the creation of run.log and of post.log to their last writes. Each is one single-threaded process, so this is close to their core seconds. signoff starts a post only when a core is free, so the folder's first and last files would also count the wait.
 
 | Bench | Runs | Before (core-s) | After (core-s) | After / before |
 |---|---|---|---|---|
-| snm | 71 | 206 | 221 | 1.07 |
-| retention | 71 | 877 | 694 | 0.79 |
-| rbl | 31 | 927 | 232 | 0.25 |
-| wm | 71 | 990 | 1009 | 1.02 |
-| leak | 11 | 6 | 6 | 0.93 |
-| halfsel | 71 | 298 | 287 | 0.96 |
-| total, with signoff's own work | | 3321 | 2463 | 0.74 |
+| snm | 71 | 205 | 213 | 1.04 |
+| retention | 71 | 801 | 660 | 0.82 |
+| rbl | 31 | 931 | 232 | 0.25 |
+| wm | 71 | 953 | 712 | 0.75 |
+| leak | 11 | 5 | 5 | 0.98 |
+| halfsel | 71 | 275 | 273 | 0.99 |
+| total, with signoff's own work | | 3176 | 2102 | 0.66 |
 
 ## 3. By change
 
