@@ -695,3 +695,22 @@ to the pair layout and the layout-aware netlists, which are not built yet
        more as failing the half-select.
      - As F4.
      - As F4.
+   * - V3
+     - The spec stage took 36 min on two cores of a faster machine and
+       69 min on two of a slower one, before the pair's extraction and
+       the four rewrite sequences of the write bench.
+     - The bitline reads stop at their events and start 2 ns earlier, the
+       retention bench starts its SNM script without site and skips the
+       second pass of a cell that fails at the full rail, and the write
+       bench searches its N-curve levels and takes its static sweep from
+       the top down. Every figure stays. signoff's "c" parasitics were
+       compared with "rc" and moved 471 figures, so "rc" stays.
+     - ``runs/bench_cost/report.md``: the spec stage took 2102 core-s on
+       8ab6740 against 3176 on 99463eb, side by side (0.66). The target
+       of half is missed, and README section 4.3 gives the changes tried
+       and dropped. In those spec stages 5014 of the 5015 figures that
+       both commits print are equal. ``runs/parasitics/report.md``
+       compares "c" with "rc". ``tests/test_rbl.py`` runs the bitline
+       bench with and without its stops, ``tests/test_retention_bench.py``
+       the pass skip, and ``tests/test_bench_cost.py`` the readers of the
+       cost record.

@@ -454,6 +454,57 @@ data at its own butterfly lobe of `benches/snm.sp` less 5 mV and lose it
 at the lobe plus 5 mV, at tt_25 and fs_85, and again at tt_25 on a copy
 with MNL three times wider, whose two lobes differ.
 
+### 4.3 Cost of the benches
+
+`runs/bench_cost/report.md` records the core seconds of each bench per run,
+nominal at tt_25 and ss_m40 and on a sample, and those of the spec stage of
+sign-off, for 99463eb (before the bench repairs of issue 21) and 8ab6740,
+run side by side on one machine by `runs/bench_cost/run.py`. The bitcell
+benches run on the rc-extracted cell and the pair benches on the pair
+schematic. The changes below made the benches faster without changing a
+figure. In the spec stages of the two commits, run side by side with three
+cores each, 5014 of the 5015 figures that both print are equal, and
+`t_droop_ns` at ss_m40 sample 16 moved by 0.001 %.
+
+| Bench | Change |
+|---|---|
+| rbl | The reads stop at their events (`stop when`) and start 2 ns earlier |
+| retention | The SNM script runs without site on the interpreter found once, and a cell that fails at the full rail skips the second pass |
+| wm | The N-curve levels are searched and the static sweep is taken from the top down, and each write's plot is freed |
+
+The spec stage took the core seconds listed below, against the target of
+half of those before the repairs.
+
+| Bench | Runs | Before (core-s) | After (core-s) | After / before |
+|---|---|---|---|---|
+| snm | 71 | 205 | 213 | 1.04 |
+| retention | 71 | 801 | 660 | 0.82 |
+| rbl | 31 | 931 | 232 | 0.25 |
+| wm | 71 | 953 | 712 | 0.75 |
+| leak | 11 | 5 | 5 | 0.98 |
+| halfsel | 71 | 275 | 273 | 0.99 |
+| Total, with signoff's own work | | 3176 | 2102 | 0.66 |
+
+The target is missed. The write bench runs four rewrite sequences where it
+ran one, and in `signoff sim signoff/pd12t.toml wm` (71 runs, two cores)
+it took 1283 core-s on 927d778 with the sequences and 697 core-s on
+e4e6a9a after its speed changes. A passing write runs 84 transients of
+31 ns at a 20 ps step. The changes tried and dropped, each because a
+figure moved past 0.5 % or 1 mV, are listed below.
+
+| Bench | Change tried | Figures that moved |
+|---|---|---|
+| wm | 100 ps step in place of 20 ps | Short-form decisions by up to 7.8 mV (ss_m40) and 0.6 mV (tt_25) |
+| halfsel | 20 ps step in place of 10 ps | `x_start_*` by up to 3.47 mV, and `worst_narrow` in 32 of the 71 runs |
+| snm, retention, rbl | signoff's "c" parasitics in place of "rc" (`runs/parasitics/report.md`) | 471 figures, among them `t_droop_ns` by up to 3.18 % and `hold_snm` by 3.67 mV |
+
+The snm and retention sweeps cost what they do because signoff runs ngspice
+in its HSPICE compatibility mode, which solves a full operating point at
+every DC point, and a bench script cannot change it. The worst victim of
+the half-select bench is within 6.4 uV of a second victim cycle in every
+one of its 71 sign-off runs, so any other time grid changes some of the
+`worst_*` indices.
+
 ## 5. Evaluator
 
 `atitune evaluate` runs the benches for many sizings, corners and mismatch
