@@ -696,9 +696,9 @@ to the pair layout and the layout-aware netlists, which are not built yet
      - As F4.
      - As F4.
    * - V3
-     - The spec stage took 36 min on two cores of a faster machine and
-       69 min on two of a slower one, before the pair's extraction and
-       the four rewrite sequences of the write bench.
+     - CI of a clean clone took 36 min on two cores of a faster machine
+       and 69 min on two of a slower one, against 60, before the pair's
+       extraction and the four rewrite sequences of the write bench.
      - The bitline reads stop at their events and start 2 ns earlier, the
        retention bench starts its SNM script without site and skips the
        second pass of a cell that fails at the full rail, and the write
