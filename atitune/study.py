@@ -9,12 +9,12 @@ from pathlib import Path
 from atitune import ROOT, netlist
 
 
-def project_copy(tree):
-    """The committed project (HEAD) in tree, emptied first."""
+def project_copy(tree, commit="HEAD"):
+    """The project at commit in tree, emptied first."""
     tree = Path(tree)
     shutil.rmtree(tree, ignore_errors=True)
     tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "-C", str(ROOT), "archive", "HEAD"], check=True,
+    archive = subprocess.run(["git", "-C", str(ROOT), "archive", commit], check=True,
                              capture_output=True).stdout
     subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
     return tree

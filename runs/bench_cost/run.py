@@ -6,7 +6,6 @@
 import argparse
 import csv
 import os
-import shutil
 import statistics
 import subprocess
 import sys
@@ -63,12 +62,7 @@ def resolve(commit):
 def project_copy(commit, tree):
     """The project at commit in tree, emptied first, built and with the
     bitcell extracted, as signoff sim needs it."""
-    tree = Path(tree)
-    shutil.rmtree(tree, ignore_errors=True)
-    tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "-C", str(ROOT), "archive", commit], check=True,
-                             capture_output=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
+    tree = study.project_copy(tree, commit)
     (tree / ".venv").symlink_to((ROOT / ".venv").resolve())
     subprocess.run(["make", "-s", "build"], cwd=tree, check=True, stdout=subprocess.DEVNULL)
     subprocess.run(["signoff", "extract", "signoff/pd12t.toml", "pd12t"], cwd=tree, check=True,
