@@ -7,7 +7,9 @@ ATITUNE  = PYTHONPATH=$(CURDIR) $(PYTHON) -m atitune.cli
 SIZING   = sizing/pd12t.toml
 SOURCES  = $(wildcard atitune/*.py atitune/layout/*.py templates/*.j2) $(SIZING)
 NETLISTS = build/cells/pd12t.spice build/cells/pd12t_params.spice \
-           build/cells/pd12t_pair.spice build/cells/pd12t_pair_params.spice
+           build/cells/pd12t_pair.spice build/cells/pd12t_pair_params.spice \
+           build/cells/pd12t_array2x2.spice
+LAYOUTS  = build/gds/pd12t.gds build/gds/pd12t_pair.gds build/gds/pd12t_array2x2.gds
 
 .PHONY: all build cells unit signoff pending test clean
 
@@ -17,7 +19,7 @@ all: build signoff
 # Views
 # ----------------------------------------------------------------------
 
-build: $(NETLISTS) build/gds/pd12t.gds
+build: $(NETLISTS) $(LAYOUTS)
 
 build/cells/pd12t.spice: $(SOURCES)
 	$(ATITUNE) netlist --sizing $(SIZING) --out $@
@@ -31,12 +33,15 @@ build/cells/pd12t_pair.spice: $(SOURCES)
 build/cells/pd12t_pair_params.spice: $(SOURCES)
 	$(ATITUNE) netlist --cell pd12t_pair --sizing $(SIZING) --params --out $@
 
-build/gds/pd12t.gds: $(SOURCES)
-	$(ATITUNE) layout --sizing $(SIZING) --out $@
+build/cells/pd12t_array2x2.spice: $(SOURCES)
+	$(ATITUNE) netlist --cell pd12t_array2x2 --out $@
+
+build/gds/%.gds: $(SOURCES)
+	$(ATITUNE) layout --cell $* --sizing $(SIZING) --out $@
 
 # Committed netlists, rendered after a change of sizing or template
-cells: build/cells/pd12t.spice build/cells/pd12t_pair.spice
-	cp build/cells/pd12t.spice build/cells/pd12t_pair.spice cells/
+cells: build/cells/pd12t.spice build/cells/pd12t_pair.spice build/cells/pd12t_array2x2.spice
+	cp build/cells/pd12t.spice build/cells/pd12t_pair.spice build/cells/pd12t_array2x2.spice cells/
 
 # ----------------------------------------------------------------------
 # Checks

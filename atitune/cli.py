@@ -9,15 +9,23 @@ from atitune import ROOT
 
 
 def _netlist(args):
+    from atitune.layout import array
     from atitune.netlist import write_netlist
 
+    if args.cell == array.CELL:
+        if args.params:
+            raise ValueError(f"{array.CELL} has no sizes of its own, so no --params")
+        array.write_netlist(args.out)
+        return
     write_netlist(args.sizing, args.out, parametric=args.params, cell=args.cell)
 
 
 def _layout(args):
-    from atitune.layout.pd12t import write_gds
+    from atitune.layout import array, pair, pd12t
 
-    write_gds(args.sizing, args.out)
+    writers = {"pd12t": pd12t.write_gds, "pd12t_pair": pair.write_gds,
+               array.CELL: array.write_gds}
+    writers[args.cell](args.sizing, args.out)
 
 
 def _fit(args):
@@ -51,18 +59,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="atitune")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="render the bitcell or pair subcircuit")
+    netlist = commands.add_parser("netlist", help="render the bitcell, pair or array subcircuit")
     netlist.add_argument("--sizing", default=str(ROOT / "sizing/pd12t.toml"))
-    netlist.add_argument("--cell", default="pd12t", choices=("pd12t", "pd12t_pair"))
+    netlist.add_argument("--cell", default="pd12t",
+                         choices=("pd12t", "pd12t_pair", "pd12t_array2x2"))
     netlist.add_argument("--out", default=None,
                          help="default cells/CELL.spice")
     netlist.add_argument("--params", action="store_true",
                          help="sizes as .param names, for the batch runner")
     netlist.set_defaults(run=_netlist)
 
-    layout = commands.add_parser("layout", help="draw the bitcell GDS")
+    layout = commands.add_parser("layout", help="draw the GDS of the bitcell, pair or array")
     layout.add_argument("--sizing", default=str(ROOT / "sizing/pd12t.toml"))
-    layout.add_argument("--out", default=str(ROOT / "build/gds/pd12t.gds"))
+    layout.add_argument("--cell", default="pd12t",
+                        choices=("pd12t", "pd12t_pair", "pd12t_array2x2"))
+    layout.add_argument("--out", default=None, help="default build/gds/CELL.gds")
     layout.set_defaults(run=_layout)
 
     fit = commands.add_parser("fit", help="fit the kit transistors at every corner")
@@ -101,6 +112,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.command == "netlist" and args.out is None:
         args.out = str(ROOT / f"cells/{args.cell}.spice")
+    if args.command == "layout" and args.out is None:
+        args.out = str(ROOT / f"build/gds/{args.cell}.gds")
     try:
         args.run(args)
     except ValueError as error:

@@ -142,8 +142,10 @@ def floorplan(devices):
     plan["X6"] = plan["X5"] + read2.l_nm + tech.SD_SHARED
     plan["read_right"] = plan["X6"] + read1.l_nm + SD_END
 
-    # Rows, from the substrate tap up
-    plan["tap_bottom"] = tech.IMPLANT_ENCLOSE
+    # Rows, from the substrate tap up. The tap and the read diffusion keep
+    # half the diffusion spacing from the cell's edges, so that cells abut
+    # and mirror into an array.
+    plan["tap_bottom"] = tech.TAP_EDGE
     plan["tap_top"] = plan["tap_bottom"] + 290
     plan["pad_y"] = plan["tap_top"] + tech.POLY_CONTACT_PDIFF
     widest_n = max(access.w_nm, down.w_nm, read1.w_nm, read2.w_nm)
@@ -161,7 +163,7 @@ def floorplan(devices):
     plan["top"] = plan["ntap_top"] + tech.NWELL_ENCLOSE
     plan["left"] = 0
     plan["right"] = max(right4 + SD_END + tech.NWELL_ENCLOSE,
-                        plan["read_right"] + tech.IMPLANT_ENCLOSE)
+                        plan["read_right"] + tech.TAP_EDGE)
     return plan
 
 
@@ -315,7 +317,7 @@ def draw(sizing):
     cell.wire("li1", (middle23, tap_high), (middle23, vss_col["li_bottom"]))
 
     # Taps
-    tap_left, tap_right = left + tech.IMPLANT_ENCLOSE, right - tech.IMPLANT_ENCLOSE
+    tap_left, tap_right = left + tech.TAP_EDGE, right - tech.TAP_EDGE
     cell.box("tap", tap_left, plan["tap_bottom"], tap_right, plan["tap_top"])
     ntap_left, ntap_right = X1 - SD_END, right4 + SD_END
     cell.box("tap", ntap_left, ntap_bottom, ntap_right, ntap_top)
@@ -329,15 +331,16 @@ def draw(sizing):
 
     # Implants and wells
     implant = tech.IMPLANT_ENCLOSE
-    cell.box("psdm", tap_left - implant, plan["tap_bottom"] - implant,
-             tap_right + implant, plan["tap_top"] + implant)
+    # The tap implants reach the cell's edges, where they merge with the
+    # next cell's
+    cell.box("psdm", left, 0, right, plan["tap_top"] + implant)
     widest_n = max(access.w_nm, down.w_nm, read1.w_nm, read2.w_nm)
     cell.box("nsdm", X1 - SD_END - implant, n_top - widest_n - implant,
-             plan["read_right"] + implant, n_top + implant)
+             right, n_top + implant)
     cell.box("psdm", X1 - SD_END - implant, p_bottom - implant,
              right4 + SD_END + implant, p2_top + implant)
     cell.box("nsdm", ntap_left - implant, ntap_bottom - implant,
-             ntap_right + implant, ntap_top + implant)
+             ntap_right + implant, top)
     cell.box("nwell", X1 - SD_END - tech.NWELL_ENCLOSE, p_bottom - tech.NWELL_ENCLOSE,
              right4 + SD_END + tech.NWELL_ENCLOSE, top)
     if plan["hvt"]:
@@ -352,13 +355,19 @@ def draw(sizing):
         "WWL": (plan["wwl_y"] - MET1_ENCLOSE_END, plan["wwl_y"] + CONTACT + MET1_ENCLOSE_END),
         "VDD": (ntap_bottom, ntap_top),
     }
+    plan["rails"] = rails
     for name, (low, high) in rails.items():
         cell.wire("met1", (left, (low + high) // 2), (right, (low + high) // 2))
         cell.label("met1", name, left + 150, (low + high) // 2)
+    # The supply rails run to the bottom and top edges, so that rows
+    # mirrored about a rail share it
+    cell.box("met1", left, 0, right, plan["tap_bottom"])
+    cell.box("met1", left, ntap_top, right, top)
 
     # X to the left edge on met1
     x_low = n_top - tech.DIFF_ENCLOSE - CONTACT - MET1_ENCLOSE_END
     x_high = n_top - tech.DIFF_ENCLOSE + MET1_ENCLOSE_END
+    plan["x_low"], plan["x_high"] = x_low, x_high
     for x, column in ((vdd_left, x_left), (vdd_right, x_right)):
         cell.stack(x - HALF, column["top"] - CONTACT)
     cell.wire("met1", (left, (x_low + x_high) // 2),

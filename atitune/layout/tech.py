@@ -77,6 +77,10 @@ IMPLANT_ENCLOSE   = 125
 HVTP_ENCLOSE      = 180
 TAP_ENCLOSE       = 120
 
+# Taps and diffusion keep this far from a cell's edge, half the diffusion
+# spacing rounded up to the grid, so that cells abut and mirror
+TAP_EDGE          = 135
+
 # li1 past the end contacts of a column or pad. 5 nm more than the rule, so
 # that the smallest li1 piece clears the 0.0561 um2 area rule with margin.
 LI_END = LI_ENCLOSE_END + 5
@@ -254,15 +258,21 @@ def labels(design):
 
 def write_gds(design, path, cellname):
     """Write the design with klayout.db, since laygo2 0.6.9 cannot."""
+    write_boxes(flatten(design), labels(design), path, cellname)
+
+
+def write_boxes(boxes, texts, path, cellname):
+    """Write boxes (layer, x0, y0, x1, y1) and labels (layer, text, x, y)
+    in nm as one flat cell."""
     import klayout.db as kdb
 
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(cellname)
-    for layer, x0, y0, x1, y1 in flatten(design):
+    for layer, x0, y0, x1, y1 in boxes:
         index = layout.layer(*GDS_LAYERS[layer])
         cell.shapes(index).insert(kdb.Box(x0, y0, x1, y1))
-    for layer, text, x, y in labels(design):
+    for layer, text, x, y in texts:
         index = layout.layer(*LABEL_LAYERS[layer])
         cell.shapes(index).insert(kdb.Text(text, kdb.Trans(x, y)))
     layout.write(str(path))
