@@ -37,6 +37,8 @@ It is read by the netlist template and by the layout generator.
 | Netlist | `templates/pd12t.spice.j2`, `atitune/netlist.py` | `cells/pd12t.spice` (committed), `build/cells/pd12t_params.spice` |
 | Pair netlist | `templates/pd12t_pair.spice.j2`, `atitune/netlist.py` | `cells/pd12t_pair.spice` (committed), `build/cells/pd12t_pair_params.spice` |
 | Layout | `atitune/layout/tech.py`, `atitune/layout/pd12t.py` | `build/gds/pd12t.gds` |
+| Pair layout | `atitune/layout/pair.py` | `build/gds/pd12t_pair.gds` |
+| 2x2 array | `atitune/layout/array.py` (`atitune layout --cell pd12t_array2x2`, `atitune netlist --cell pd12t_array2x2`) | `build/gds/pd12t_array2x2.gds`, `cells/pd12t_array2x2.spice` (committed) |
 | Evaluator | `atitune/evaluate.py`, `atitune/corners.py` (`atitune evaluate`) | A CSV table of figures (section 5) |
 | Sign-off | `signoff/pd12t.toml` | `build/signoff/pd12t/report.json` |
 
@@ -59,15 +61,57 @@ whose unit is 1 um, and it skips every `Text` object. Run on the seed cell by
 `PYTHONPATH=. .venv/bin/python runs/laygo2_export/check.py`, it wrote a cell
 4985 um wide instead of 4.985 um, with none of the 11 port labels.
 
+### 3.1 Pair and array
+
+The pair `pd12t_pair` places bitcell 0 mirrored about its X edge, the
+write foot and bitcell 1, so that both bitcells bring X to the foot on
+their met1 strap. The foot is an inverter on WWL. MD sits in the n region
+above the substrate tap and MXU in the n-well, each in as few fingers as
+its row holds, on common gate places (at the seed 2 fingers of 1.5 um for
+MD and 4 of 1.75 um for MXU). A poly bar across the gap between the two
+devices joins the gates, and a bar under the WWL rail carries the contact
+to it. The drains are li1 columns on the X strap, MD's sources run down to
+the substrate tap and MXU's up to the n-well tap. The row rails, the taps,
+the implants and the n-well run through the foot, and the column lines stay
+in their bitcells. The pair's GDS is flat and holds only the labels of the
+pair's ports.
+
+Bitcells abut at their outer edges and mirror about either supply rail.
+Their taps and the read diffusion stay 135 nm (half the diffusion spacing)
+inside the edges, and their tap implants and the VSS and VDD rails reach
+the edges, where they merge with the next cell's. The 2x2 array
+`pd12t_array2x2` places two pairs side by side and the second row mirrored
+about the shared VDD rail. Its column lines run through both rows, and
+each row has its own RWL and WWL. The VSS rails of the two rows are
+separate labelled pieces, which signoff takes as joined by the level above
+(`joined`). The array is a cell of `signoff/pd12t.toml` in DRC and LVS and
+the start of the trimmed array of the pattern bench.
+
+The table below gives the drawn sizes at the seed from `signoff run
+signoff/pd12t.toml --only drc,lvs` on 0ca807d.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| pd12t | 4.995 | 6.190 | 30.919 |
+| pd12t_pair | 12.370 | 6.190 | 76.570 |
+| pd12t_array2x2 | 24.740 | 12.380 | 306.28 |
+
+The pair's area is 38.285 um2 a bit, against 30.919 um2 for the bitcell
+alone, because the foot is 2.38 um wide at the seed. The locked area row
+(`cell_area`) holds the bitcell. The project's stretch row
+`pair_area_per_bit` holds `pd12t_pair.area_um2` to 40 um2, twice the 20 um2
+a bit, because signoff prints no scaled figure.
+
 ## 4. Benches
 
 The benches in `benches/` are ngspice decks that `signoff run` simulates at
 every corner and on the mismatch samples of the rows. The hold and read
 benches simulate the extracted bitcell `pd12t`. The write and leakage
-benches simulate the pair `pd12t_pair`, two bitcells of a mux pair that
-share X and its write foot (MD and MXU). The pair is not drawn yet, so its
-rows are judged on the schematic (items `ROW/schematic`) and their main
-items are listed in `signoff/pending`. A post script, `python3 -m
+benches simulate the extracted pair `pd12t_pair`, two bitcells of a mux
+pair that share X and its write foot (MD and MXU). Both cells are
+extracted with resistance and capacitance (`rc`), and every simulation
+runs on ngspice's KLU solver, which takes half the time of its default
+solver on the extracted pair with the same figures. A post script, `python3 -m
 atitune.post BENCH`, reads the files that a run leaves and prints the
 derived figures. A missing or garbled file, an unsettled state or a failed
 check makes it exit non-zero, which voids the run. The runs of each deck
