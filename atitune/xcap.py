@@ -626,7 +626,8 @@ def fixture_text(extracted, parts, ac_ff, ac_values, commit, command=COMMAND):
                   f"reverse_v    = {HOLD_REVERSE[polarity]}",
                   f"ff           = {parts['diffusion_' + polarity]:.4f}",
                   ""]
-    lines += ["[wiring]",
+    lines += ["# ground is node 0 and VSS, which Magic gives the substrate",
+              "[wiring]",
               f"ff          = {parts['wiring']:.4f}",
               f"ground_ff   = {extracted['ground_ff']:.4f}",
               f"coupling_ff = {sum(coupling.values()):.4f}",
