@@ -114,6 +114,8 @@ def draw_foot(sizing, plan):
     # Gates: a poly bar across the gap between MD and MXU joins every
     # finger of both, and a bar under the WWL rail, over MXU's fingers,
     # carries the pad. Each finger's poly runs from its diffusion to a bar.
+    # The bar runs on under the pad, since the pad lies right of MXU's only
+    # finger when MD has more fingers or a longer gate.
     wwl_y = plan["wwl_y"]
     bar_low, bar_high = wwl_y - tech.POLY_ENCLOSE, wwl_y + CONTACT + tech.POLY_ENCLOSE
     gap_low = n_bottom + max(foot["down"]) + tech.POLY_ENDCAP
@@ -123,7 +125,10 @@ def draw_foot(sizing, plan):
         cell.box("poly", x, n_bottom + w, x + down.l_nm, gap_low)
     for x, w in zip(gates, foot["up"]):
         cell.box("poly", x, p_bottom + w, x + up.l_nm, bar_high)
-    cell.box("poly", gates[0], bar_low, gates[count_p - 1] + up.l_nm, bar_high)
+    drains = [x for index, x in enumerate(places) if index % 2 and index <= count_p]
+    pad_x = drains[len(drains) // 2] - HALF
+    bar_right = max(gates[count_p - 1] + up.l_nm, pad_x + CONTACT + tech.POLY_ENCLOSE_END)
+    cell.box("poly", gates[0], bar_low, bar_right, bar_high)
 
     # Source and drain columns
     narrow_n, narrow_p = min(foot["down"]), min(foot["up"])
@@ -131,7 +136,6 @@ def draw_foot(sizing, plan):
     ntap_li_high = plan["ntap_bottom"] + 60 + CONTACT
     x_y = (plan["x_low"] + plan["x_high"]) // 2
     x_li_low = x_y - HALF - tech.LI_END
-    drains = []
     for index, x in enumerate(places):
         n_col = p_col = None
         if index <= count_n:
@@ -148,11 +152,8 @@ def draw_foot(sizing, plan):
             high = p_col["li_top"] - grid if p_col else x_li_low + CONTACT + 2 * tech.LI_END
             cell.wire("li1", (x, low), (x, high))
             cell.stack(x - HALF, x_y - HALF)
-            if p_col:
-                drains.append(x)
 
-    # WWL pad on the bar above the middle drain, up to the WWL rail
-    pad_x = drains[len(drains) // 2] - HALF
+    # WWL pad on the bar above the middle drain of MXU, up to the WWL rail
     cell.pad(pad_x, wwl_y)
     cell.stack(pad_x, wwl_y)
 
@@ -176,8 +177,10 @@ def draw_foot(sizing, plan):
     reach = tech.NWELL_ENCLOSE - implant
     top = plan["top"]
     cell.box("psdm", 0, 0, width, plan["tap_top"] + implant)
-    cell.box("nsdm", -reach, n_bottom - implant, width + reach,
-             n_bottom + max(foot["down"]) + implant)
+    # MD's implant covers the bitcells' n row too, so that where MD is narrow
+    # the two implants do not meet in a neck narrower than the implant width
+    n_implant_top = max(n_bottom + max(foot["down"]), plan["n_top"]) + implant
+    cell.box("nsdm", -reach, n_bottom - implant, width + reach, n_implant_top)
     cell.box("psdm", -reach, p_bottom - implant, width + reach,
              p_bottom + max(foot["up"]) + implant)
     cell.box("nsdm", -reach, plan["ntap_bottom"] - implant, width + reach, top)
