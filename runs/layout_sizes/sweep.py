@@ -1,10 +1,10 @@
 # ======================================================================
-# sweep.py   DRC and LVS of the bitcell over many sizings
+# sweep.py   DRC and LVS of the bitcell, pair and array over many sizings
 # ======================================================================
 
 import argparse
+import json
 import random
-import re
 import shutil
 import subprocess
 import sys
@@ -13,75 +13,185 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-GROUPS = ["pulldown", "pullup", "cutoff", "access", "read1", "read2"]
+CELLS = ("pd12t", "pd12t_pair", "pd12t_array2x2")
+CHECKS = ("drc", "lvs")
 WIDTHS = [0.42, 0.84, 1.5, 3.0]
 LENGTHS = [0.15, 0.18, 0.3, 0.5]
+GRID_NM = 5
 
 
-def seed():
-    with open(ROOT / "sizing" / "pd12t.toml", "rb") as handle:
+def read_toml(path):
+    with open(path, "rb") as handle:
         return tomllib.load(handle)
 
 
-def render(sizing):
-    lines = []
+def render(sizing, first_line):
+    lines = [first_line, ""]
     for group, device in sizing.items():
         lines += [f"[{group}]", f'model = "{device["model"]}"',
                   f"w     = {device['w']}", f"l     = {device['l']}", ""]
     return "\n".join(lines)
 
 
-def cases(count, rng_seed):
-    base = seed()
+def changed(base, group=None, **values):
+    sizing = {name: dict(device) for name, device in base.items()}
+    if group:
+        sizing[group].update(values)
+    return sizing
+
+
+def on_grid(rng, low, high):
+    steps = round((high - low) * 1000) // GRID_NM
+    return round(low + rng.randint(0, steps) * GRID_NM / 1000, 3)
+
+
+def cases(base, bounds, count, rng_seed):
     yield "seed", base
 
-    # One group at a time
-    for group in GROUPS:
-        for width in WIDTHS:
-            sizing = {name: dict(values) for name, values in base.items()}
-            sizing[group]["w"] = width
-            yield f"{group}_w{width}", sizing
-        for length in LENGTHS:
-            sizing = {name: dict(values) for name, values in base.items()}
-            sizing[group]["l"] = length
-            yield f"{group}_l{length}", sizing
+    # One group at a time, at its bounds and at the listed sizes
+    for group, limits in bounds.items():
+        for width in sorted({*limits["w"], *WIDTHS}):
+            yield f"{group}_w{width}", changed(base, group, w=width)
+        for length in sorted({*limits["l"], *LENGTHS}):
+            yield f"{group}_l{length}", changed(base, group, l=length)
 
-    # Random mixes, fixed seed
+    # Corners of the bounds, every group at the same end
+    for w_end, w_name in ((0, "low"), (1, "high")):
+        for l_end, l_name in ((0, "low"), (1, "high")):
+            for hvt in (False, True):
+                sizing = changed(base)
+                for group, limits in bounds.items():
+                    sizing[group]["w"] = limits["w"][w_end]
+                    sizing[group]["l"] = limits["l"][l_end]
+                name = f"corner_w{w_name}_l{l_name}"
+                if hvt:
+                    sizing["cutoff"]["model"] = "pfet_01v8_hvt"
+                    name += "_hvt"
+                yield name, sizing
+
+    # Random mixes on the grid inside the bounds, fixed seed
     rng = random.Random(rng_seed)
     for index in range(count):
-        sizing = {name: dict(values) for name, values in base.items()}
-        for group in GROUPS:
-            sizing[group]["w"] = rng.choice(WIDTHS)
-            sizing[group]["l"] = rng.choice(LENGTHS)
+        sizing = changed(base)
+        for group, limits in bounds.items():
+            sizing[group]["w"] = on_grid(rng, *limits["w"])
+            sizing[group]["l"] = on_grid(rng, *limits["l"])
         if rng.random() < 0.3:
             sizing["cutoff"]["model"] = "pfet_01v8_hvt"
         yield f"mix{index}", sizing
 
 
-def run(worker, name, sizing, python):
-    folder = Path(f"/tmp/atitune_sweep/w{worker}")
-    if not folder.exists():
-        folder.mkdir(parents=True)
-        files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.split()
-        for file in files:
-            target = folder / file
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / file, target)
-    (folder / "sizing" / "pd12t.toml").write_text(render(sizing))
-    shutil.rmtree(folder / "build", ignore_errors=True)
-    build = subprocess.run(["make", "build", f"PYTHON={python}"], cwd=folder,
+def verdict(report):
+    """'clean', or the reason a sizing is not, from signoff's report.json."""
+    problems = []
+    for check in CHECKS:
+        entry = report.get("checks", {}).get(check)
+        if entry is None:
+            problems.append(f"{check} did not run")
+            continue
+        judged = {item["name"].split("/")[0] for item in entry["items"]}
+        for cell in CELLS:
+            if cell not in judged:
+                problems.append(f"{check} {cell} not judged")
+        for item in entry["items"]:
+            if item["status"] != "pass":
+                problems.append(f"{check} {item['name']}: {item['text']}")
+        if entry["status"] != "pass" and not problems:
+            problems.append(f"{check} {entry['status']}")
+    if report.get("verdict") != "PARTIAL" and not problems:
+        problems.append(f"verdict {report.get('verdict')}")
+    return "clean" if not problems else "; ".join(problems)
+
+
+def run(tree, name, sizing, python, commit):
+    (tree / "sizing" / "pd12t.toml").write_text(
+        render(sizing, f"# sweep sizing {name}, commit {commit}"))
+    shutil.rmtree(tree / "build", ignore_errors=True)
+    build = subprocess.run(["make", "build", f"PYTHON={python}"], cwd=tree,
                            capture_output=True, text=True)
     if build.returncode:
-        return name, "BUILD FAIL", "", build.stderr.strip().splitlines()[-1:]
-    check = subprocess.run(["signoff", "run", "signoff/pd12t.toml", "--only", "drc,lvs"],
-                           cwd=folder, capture_output=True, text=True, timeout=600)
-    lines = check.stdout.strip().splitlines()
-    last = lines[-1] if lines else "no output"
-    area = re.search(r"pd12t\.area_um2=([0-9.]+)", check.stdout)
-    fails = [line.strip() for line in lines if line.strip().startswith("fail")]
-    verdict = "clean" if last.startswith("SIGNOFF PARTIAL") and not fails else last
-    return name, verdict, area.group(1) if area else "", fails
+        last = (build.stderr.strip().splitlines() or ["no message"])[-1]
+        return name, f"build failed: {last}", {}
+    out = tree / "build" / "signoff_sweep"
+    check = subprocess.run(["signoff", "run", "signoff/pd12t.toml", "--only", ",".join(CHECKS),
+                            "-j", "1", "--out", str(out)],
+                           cwd=tree, capture_output=True, text=True, timeout=900)
+    try:
+        report = json.loads((out / "report.json").read_text())
+    except (OSError, ValueError) as error:
+        return name, f"no signoff report ({error}), exit {check.returncode}", {}
+    areas = {cell: report.get("figures", {}).get(f"{cell}.area_um2") for cell in CELLS}
+    return name, verdict(report), areas
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def area(areas, cell):
+    value = areas.get(cell)
+    return f"{value:.3f}" if value is not None else "-"
+
+
+def report(results, todo, args, commit):
+    clean = [item for item in results if item[1] == "clean"]
+    command = (f"runs/layout_sizes/sweep.py --mixes {args.mixes} --seed {args.seed} "
+               f"--workers {args.workers}")
+    hvt = [name for name, sizing in todo
+           if name.startswith("mix") and sizing["cutoff"]["model"].endswith("_hvt")]
+    lines = [f"<!-- generated by {command} on commit {commit}, do not edit -->", "",
+             "# Bitcell, pair and array layout over many sizings", "",
+             f"`sweep.py` draws the bitcell, the pair and the 2x2 array at {len(results)} "
+             "sizings, each in a copy of the project at the commit above (`git archive`, "
+             "`make build`), and runs `signoff run signoff/pd12t.toml --only drc,lvs -j 1` "
+             f"on each, {args.workers} sizings at a time.", "",
+             "## 1. Sizings", "",
+             "The sizings are the seed, every group changed alone from the seed to each "
+             "end of its W and L bounds in sizing/bounds.toml and to the widths "
+             f"{', '.join(map(str, WIDTHS))} um and lengths {', '.join(map(str, LENGTHS))} um, "
+             "the four corners where every group takes the same end of its W and of its L "
+             "bounds (each also with pfet_01v8_hvt cut-off switches), and "
+             f"{args.mixes} random mixes (seed {args.seed}) in which every group draws W and "
+             "L on the 5 nm grid inside its bounds. "
+             f"Mixes {', '.join(name[3:] for name in hvt) or 'none'} use pfet_01v8_hvt "
+             "cut-off switches.", "",
+             "## 2. Results", ""]
+    failed = [item for item in results if item[1] != "clean"]
+    lines.append(f"{len(clean)} of {len(results)} sizings were clean in DRC (KLayout and "
+                 "Magic) and LVS on every one of the three cells.")
+    if failed:
+        lines += ["", "The sizings below were not clean.", "",
+                  "| Sizing | Verdict |", "|---|---|"]
+        lines += [f"| {name} | {text} |" for name, text, _ in failed]
+    seed_areas = results[0][2]
+    lines += ["", "The areas from LVS are given below in um2. The seed's bitcell is "
+              f"{area(seed_areas, 'pd12t')} and its pair {area(seed_areas, 'pd12t_pair')}.", "",
+              "| Sizing | Bitcell | Pair | Pair per bit |", "|---|---|---|---|"]
+    for name, text, areas in results:
+        if name.startswith("mix"):
+            continue
+        pair = areas.get("pd12t_pair")
+        per_bit = f"{pair / 2:.3f}" if pair is not None else "-"
+        lines.append(f"| {name} | {area(areas, 'pd12t')} | {area(areas, 'pd12t_pair')} | "
+                     f"{per_bit} |")
+    mixes = [item for item in results if item[0].startswith("mix") and item[2].get("pd12t_pair")]
+    if mixes:
+        small = min(mixes, key=lambda item: item[2]["pd12t_pair"])
+        large = max(mixes, key=lambda item: item[2]["pd12t_pair"])
+        lines += ["", f"The pairs of the random mixes ranged from "
+                  f"{area(small[2], 'pd12t_pair')} um2 ({small[0]}) to "
+                  f"{area(large[2], 'pd12t_pair')} um2 ({large[0]})."]
+    every = [item for item in results if item[2].get("pd12t_pair")]
+    if every:
+        small = min(every, key=lambda item: item[2]["pd12t_pair"])
+        large = max(every, key=lambda item: item[2]["pd12t_pair"])
+        lines += [f"Over every sizing the smallest pair is {area(small[2], 'pd12t_pair')} um2 "
+                  f"({small[0]}) and the largest {area(large[2], 'pd12t_pair')} um2 "
+                  f"({large[0]})."]
+    lines += ["", "## 3. Not run", "",
+              "The sweep runs DRC and LVS only, not extraction, the faults or any bench, "
+              "and it is not part of CI.", ""]
+    return "\n".join(lines)
 
 
 def main():
@@ -89,14 +199,34 @@ def main():
     parser.add_argument("--mixes", type=int, default=20)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--commit", default="HEAD")
+    parser.add_argument("--folder", default="/tmp/atitune_sweep",
+                        help="project copies, one per worker")
     parser.add_argument("--python", default=str(ROOT / ".venv" / "bin" / "python"))
+    parser.add_argument("--report", default=str(ROOT / "runs/layout_sizes/report.md"))
     args = parser.parse_args()
 
-    todo = list(cases(args.mixes, args.seed))
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short",
+                             f"{args.commit}^{{commit}}"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    archive = subprocess.run(["git", "-C", str(ROOT), "archive", commit],
+                             capture_output=True, check=True).stdout
+    trees = []
+    for worker in range(args.workers):
+        tree = Path(args.folder) / f"w{worker}"
+        shutil.rmtree(tree, ignore_errors=True)
+        tree.mkdir(parents=True)
+        subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
+        trees.append(tree)
+
+    base = read_toml(trees[0] / "sizing" / "pd12t.toml")
+    bounds = read_toml(trees[0] / "sizing" / "bounds.toml")
+    todo = list(cases(base, bounds, args.mixes, args.seed))
     slots = [todo[index::args.workers] for index in range(args.workers)]
 
     def worker_run(worker):
-        return [run(worker, name, sizing, args.python) for name, sizing in slots[worker]]
+        return [run(trees[worker], name, sizing, args.python, commit)
+                for name, sizing in slots[worker]]
 
     with ThreadPoolExecutor(args.workers) as pool:
         results = [item for part in pool.map(worker_run, range(args.workers)) for item in part]
@@ -104,12 +234,11 @@ def main():
     order = {name: index for index, (name, _) in enumerate(todo)}
     results.sort(key=lambda item: order[item[0]])
     failed = 0
-    for name, verdict, area, fails in results:
-        print(f"{name:<20} {verdict:<8} {area}")
-        for line in fails:
-            print(f"    {line}")
-        failed += verdict != "clean"
-    print(f"{len(results) - failed} of {len(results)} sizings clean")
+    for name, text, areas in results:
+        print(f"{name:<28} {area(areas, 'pd12t'):>8} {area(areas, 'pd12t_pair'):>8}  {text}")
+        failed += text != "clean"
+    print(f"{len(results) - failed} of {len(results)} sizings clean, commit {commit}")
+    Path(args.report).write_text(report(results, todo, args, commit))
     return 1 if failed else 0
 
 
