@@ -158,12 +158,14 @@ def test_wider_fingers_come_first(width, count, expected):
     assert pair.fingers(width, count) == expected
 
 
-@pytest.mark.xfail(strict=True, reason="fingers drops what is off the 5 nm grid: 3003 nm in "
-                   "two fingers gives [1500, 1500], 3 nm short, and raises nothing; a sizing "
-                   "file off the grid is refused by atitune.sizing.load first")
 def test_fingers_refuse_a_width_off_grid():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="3003 nm"):
         pair.fingers(3003, 2)
+
+
+def test_fingers_refuse_no_fingers():
+    with pytest.raises(ValueError, match="0 fingers"):
+        pair.fingers(3000, 0)
 
 
 @pytest.mark.parametrize("group", ["foot_down", "foot_up"])

@@ -43,6 +43,9 @@ PER_CELL = ("RBL", "RWLB", "WLA", "WLB", "Q", "QB")
 
 def fingers(width_nm, count):
     """Finger widths on the grid that add up to width_nm, wider ones first."""
+    if width_nm % tech.GRID or count < 1:
+        raise ValueError(f"cannot split {width_nm} nm into {count} fingers on the "
+                         f"{tech.GRID} nm grid")
     steps = width_nm // tech.GRID
     base, extra = divmod(steps, count)
     return [(base + (1 if index < extra else 0)) * tech.GRID for index in range(count)]
