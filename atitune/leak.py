@@ -8,8 +8,14 @@ from atitune.readers import PostError, read_columns, settled_level
 
 PATTERNS = ("00", "01", "10", "11")
 
-# Allowed gap between delivered and returned current, of the delivered
-BALANCE = 0.01
+# Allowed gap between delivered and returned current: 1 % of the delivered,
+# or 5 fA, whichever is larger. The extracted pair's supply nets are split
+# by resistors down to 0.1 ohm, and their 10 S times the double-precision
+# resolution of a node voltage leaves femtoamperes of residue at the
+# sources (1.7 fA of 20 fA at tt_m40 with ngspice's default solver, 0.6 fA
+# with KLU), which the cold corners' hold currents are close to.
+BALANCE       = 0.01
+BALANCE_FLOOR = 5e-15
 
 
 def check_pattern(pattern, row):
@@ -28,9 +34,10 @@ def check_pattern(pattern, row):
     if delivered <= 0:
         raise PostError(f"pattern {pattern}: the rail sources deliver "
                         f"{delivered:g} A, not a positive current")
-    if abs(delivered - returned) > BALANCE * delivered:
+    if abs(delivered - returned) > max(BALANCE * delivered, BALANCE_FLOOR):
         raise PostError(f"pattern {pattern}: delivered {delivered:g} A and returned "
-                        f"{returned:g} A differ by more than {100 * BALANCE:g} %")
+                        f"{returned:g} A differ by more than {100 * BALANCE:g} % "
+                        f"and {BALANCE_FLOOR * 1e15:g} fA")
 
 
 def leak_figures(folder):

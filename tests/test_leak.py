@@ -88,6 +88,24 @@ def test_balance_just_past_voids(tmp_path, returned):
         leak_figures(tmp_path)
 
 
+# Below 0.5 pA the 5 fA floor is the larger allowance
+@pytest.mark.parametrize("returned", [15.1e-15, 24.9e-15])
+def test_balance_floor_just_inside(tmp_path, returned):
+    currents = even(20e-15)
+    currents["11"] = (20e-15, returned)
+    write_leak(tmp_path, currents)
+    leak_figures(tmp_path)
+
+
+@pytest.mark.parametrize("returned", [14.9e-15, 25.1e-15])
+def test_balance_floor_just_past_voids(tmp_path, returned):
+    currents = even(20e-15)
+    currents["11"] = (20e-15, returned)
+    write_leak(tmp_path, currents)
+    with pytest.raises(PostError, match="differ by more than 1 % and 5 fA"):
+        leak_figures(tmp_path)
+
+
 def test_no_delivered_current_voids(tmp_path):
     currents = even(1e-9)
     currents["10"] = (0.0, 0.0)
