@@ -35,8 +35,7 @@ built yet" and has its row in ``signoff/pending``.
      - ``benches/halfsel.sp`` writes the victim's pair mate first and
        opens the victim onto its recharging X one cycle later. The post
        prints X at each half-select (``x_start_*``). The rows
-       ``half_select_*`` run on the pair schematic, and the pair layout
-       with its foot is not drawn yet (``atitune:pair_layout``). Section
+       ``half_select_*`` run on the extracted pair since issue 22. Section
        5 gives the figures.
    * - R2
      - high
@@ -55,7 +54,7 @@ built yet" and has its row in ``signoff/pending``.
        margin of 0 V with a flag.
      - ``benches/wm.sp`` with ``benches/resolved.ngs``, judged by the rows
        ``write_margin``, ``write_margin_corners`` and ``write_margin_skew``
-       on the pair schematic. ``tests/test_wm_decision.py`` feeds the
+       on the extracted pair. ``tests/test_wm_decision.py`` feeds the
        decision an unresolved, a just resolved, a pulled-back and a
        truncated waveform. ``tests/test_wm_bench.py`` shows that a cell
        failing at 0.9 V prints 0 V without a bisection. The pattern bench
@@ -103,7 +102,7 @@ built yet" and has its row in ``signoff/pending``.
        ss_m40 as well, where 4 of 20 samples take longer than 5 ns (up to
        11.34 ns), and it is listed in ``signoff/pending``.
        ``half_select_skew`` is judged by ``benches/halfsel.sp`` on the
-       pair schematic at fs_85 and sf_m40 and is missed (section 5). The
+       extracted pair at fs_85 and sf_m40 and is missed (section 6, V1). The
        guard band (``atitune:search``) is not built yet.
    * - R7
      - medium
@@ -144,10 +143,11 @@ built yet" and has its row in ``signoff/pending``.
      - The figure is the current from the rail sources, halved per cell,
        checked against the return current within 1 %.
      - ``benches/leak.sp`` and ``atitune/leak.py``. ``tests/test_leak.py``
-       voids a run 1.01 % out of balance either way, and compares the
-       figure at ff_85 with the sum of single-device off currents. The row
-       is met on the pair schematic, and its main item waits for the pair
-       layout (``pd12t:spec:hold_leakage``).
+       voids a run 1.01 % out of balance either way, and 5.1 fA out of
+       balance below 0.5 pA, the residue of the extracted pair's supply
+       resistors at the cold corners, and compares the figure at ff_85
+       with the sum of single-device off currents. The row is met on the
+       extracted pair (0.528 nA at ff_85, spec stage of cabfe08).
    * - R11
      - low
      - A falling RWLB couples a stored-1 QB down by 54 mV at tt_25 and
@@ -608,9 +608,9 @@ the pair schematic with the seed sizing.
 
 The findings F1 to F4 and V1 to V5 are those of "Design review of the
 atitune plan", section 4. The bench repairs (issue 21, "Bench repairs
-before the search") hold F2, V2, F3, F4, V5 and V3. F1, V1 and V4 belong
-to the pair layout and the layout-aware netlists, which are not built yet
-(``atitune:pair_layout``).
+before the search") hold F2, V2, F3, F4, V5 and V3, and the pair layout
+(issue 22) holds V1. F1 and V4 belong to the layout-aware netlists, which
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -714,3 +714,30 @@ to the pair layout and the layout-aware netlists, which are not built yet
        bench with and without its stops, ``tests/test_retention_bench.py``
        the pass skip, and ``tests/test_bench_cost.py`` the readers of the
        cost record.
+   * - V1
+     - The search was placed before the pair layout, so the write, the
+       half-select, the hold current and the X trade would have been
+       judged on a pair with no drawing, no extraction and no area.
+     - The generator draws the pair (``atitune/layout/pair.py``): the two
+       bitcells mirrored about the write foot, MD and MXU in fingers on
+       common gates, X on a met1 strap from both bitcells to the foot's
+       drains. A 2x2 array of pairs (``atitune/layout/array.py``) shows
+       that pairs abut side by side and mirror about the VDD rail.
+       ``signoff/pd12t.toml`` gives the pair its GDS with "rc"
+       parasitics, so the wm, halfsel and leak rows run on the extracted
+       pair, and holds the array in DRC and LVS.
+     - ``signoff run signoff/pd12t.toml`` (spec stage of cabfe08): DRC
+       and LVS pass on the bitcell, the pair and the array, and the pair
+       rows print their extracted figures. Met on the extraction:
+       write_margin (at least 0.197 V, tt_25 samples 2 and 11), the
+       cross-check rows, half_select_flips and hold_leakage (0.528 nA at
+       ff_85). Missed and pending: write_margin_corners (0 V at tt_m40,
+       fs_m40, ss_m40 and sf_m40, where the schematic wrote at tt_m40
+       and fs_m40), write_margin_skew, half_select_disturb (0.094 V at
+       tt_25 sample 9) and half_select_skew (0.098 V at sf_m40 sample
+       9). ``runs/pair_extraction/report.md`` sets each pair figure
+       beside the schematic's at every corner,
+       ``runs/layout_sizes/report.md`` draws 101 sizings clean in DRC and
+       LVS, and ``tests/test_xcap.py`` holds the hand estimate of X's
+       capacitance within 30 % of the extraction (5.48 fF against
+       7.40 fF).

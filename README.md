@@ -314,7 +314,12 @@ level has no kept level one step below it.
 The hold current is the current that VDD, RBL and RWLB deliver into the
 pair in hold, halved per cell, for the worst of the four data patterns. The
 run is void when the current returned through VSS and the low word lines
-differs from it by more than 1 %.
+differs from it by more than 1 % or 5 fA, whichever is larger. The 5 fA
+allow for the extracted pair's supply nets, which are split by resistors
+down to 0.1 ohm. Their 10 S times the double-precision resolution of a node
+voltage leaves a residue of about a femtoampere at the sources. At tt_m40
+the hold current of a pair is about 20 fA, and the residue was 1.7 fA with
+ngspice's default solver and 0.6 fA with KLU.
 
 The half-select bench places three rows of the pair on the two columns of
 the pair. Each row has its own WWL, X and write foot, and the column lines
