@@ -99,7 +99,7 @@ signoff/pd12t.toml --only drc,lvs` on 0ca807d.
 The pair's area is 38.285 um2 a bit, against 30.919 um2 for the bitcell
 alone, because the foot is 2.38 um wide at the seed. The locked area row
 (`cell_area`) holds the bitcell. The project's stretch row
-`pair_area_per_bit` holds `pd12t_pair.area_um2` to 40 um2, twice the 20 um2
+`pair_area` holds `pd12t_pair.area_um2` to 40 um2, twice the 20 um2
 a bit, because signoff prints no scaled figure.
 
 ## 4. Benches
