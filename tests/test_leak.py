@@ -71,36 +71,21 @@ def test_line_order_does_not_pick_the_worst(tmp_path):
 # Balance of delivered and returned current
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("returned", [1.0099e-9, 0.9901e-9])
-def test_balance_just_inside(tmp_path, returned):
-    currents = even(1e-9)
-    currents["01"] = (1e-9, returned)
-    write_leak(tmp_path, currents)
-    leak_figures(tmp_path)
-
-
-@pytest.mark.parametrize("returned", [1.0101e-9, 0.9899e-9])
-def test_balance_just_past_voids(tmp_path, returned):
-    currents = even(1e-9)
-    currents["01"] = (1e-9, returned)
-    write_leak(tmp_path, currents)
-    with pytest.raises(PostError, match="differ by more than 1 %"):
-        leak_figures(tmp_path)
-
-
 # Below 0.5 pA the 5 fA floor is the larger allowance
-@pytest.mark.parametrize("returned", [15.1e-15, 24.9e-15])
-def test_balance_floor_just_inside(tmp_path, returned):
-    currents = even(20e-15)
-    currents["11"] = (20e-15, returned)
+@pytest.mark.parametrize("delivered, returned", [(1e-9, 1.0099e-9), (1e-9, 0.9901e-9),
+                                                 (20e-15, 15.1e-15), (20e-15, 24.9e-15)])
+def test_balance_just_inside(tmp_path, delivered, returned):
+    currents = even(delivered)
+    currents["01"] = (delivered, returned)
     write_leak(tmp_path, currents)
     leak_figures(tmp_path)
 
 
-@pytest.mark.parametrize("returned", [14.9e-15, 25.1e-15])
-def test_balance_floor_just_past_voids(tmp_path, returned):
-    currents = even(20e-15)
-    currents["11"] = (20e-15, returned)
+@pytest.mark.parametrize("delivered, returned", [(1e-9, 1.0101e-9), (1e-9, 0.9899e-9),
+                                                 (20e-15, 14.9e-15), (20e-15, 25.1e-15)])
+def test_balance_just_past_voids(tmp_path, delivered, returned):
+    currents = even(delivered)
+    currents["01"] = (delivered, returned)
     write_leak(tmp_path, currents)
     with pytest.raises(PostError, match="differ by more than 1 % and 5 fA"):
         leak_figures(tmp_path)

@@ -12,8 +12,7 @@
 
 from pathlib import Path
 
-from atitune import sizing as sizing_file
-from atitune.layout import pair, tech
+from atitune.layout import pair
 
 CELL = "pd12t_array2x2"
 ROWS = 2
@@ -106,9 +105,4 @@ def _array_name(text, row, index):
 
 
 def write_gds(sizing_path, out_path):
-    devices = sizing_file.load(sizing_path)
-    boxes, labels, _ = draw(devices)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    tech.write_boxes(boxes, labels, out_path, CELL)
-    return out_path
+    return pair.write_flat_gds(draw, CELL, sizing_path, out_path)

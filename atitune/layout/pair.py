@@ -262,10 +262,15 @@ def bbox_um(sizing):
     return pair["width"] / 1000, pair["height"] / 1000
 
 
-def write_gds(sizing_path, out_path):
+def write_flat_gds(draw_cell, cellname, sizing_path, out_path):
+    """Draw a flat cell from a sizing file and write its GDS."""
     devices = sizing_file.load(sizing_path)
-    boxes, labels, _ = draw(devices)
+    boxes, labels, _ = draw_cell(devices)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    tech.write_boxes(boxes, labels, out_path, CELL)
+    tech.write_boxes(boxes, labels, out_path, cellname)
     return out_path
+
+
+def write_gds(sizing_path, out_path):
+    return write_flat_gds(draw, CELL, sizing_path, out_path)
