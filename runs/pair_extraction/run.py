@@ -108,9 +108,10 @@ def sampled_rows(rows, benches=SAMPLED):
 
 
 def past(value, row):
-    """Whether a value is past the row's min or max."""
-    if value is None or (isinstance(value, float) and math.isnan(value)):
-        raise PairError(f"{row['name']}: no value to judge")
+    """Whether a value is past the row's min or max. A run that gave no
+    value fails its rows."""
+    if value is None or math.isnan(value):
+        return True
     return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
 
 
@@ -163,6 +164,17 @@ def worst_sample(values, row):
 # ----------------------------------------------------------------------
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
+
+
+def unmeasured(text):
+    """Rows that signoff sim reports as not measured, with its reason."""
+    return {match.group(1): match.group(2).strip() for match in map(UNMEASURED.match,
+                                                                    text.splitlines()) if match}
+
+
+def judged_rows(rows, bench, corner):
+    return [row for name in KEYS[bench] for row in nominal_rows(rows, bench, name, corner)]
 
 
 def log_figures(text, needed, source):
@@ -314,12 +326,24 @@ def measure_points(corners, jobs, rows):
     for (form, bench, corner), command, log in commands:
         core, wall, status = done[(form, bench, corner)]
         check_status((form, bench, corner), status, log)
-        figures = point_figures(work / form / f"{bench}_{corner}", bench, corner, form, rows)
-        points += [{"form": form, "bench": bench, "corner": corner, "figure": name,
-                    "value": repr(value)} for name, value in figures.items()]
+        points += point_rows(work / form / f"{bench}_{corner}", Path(log).read_text(), form,
+                             bench, corner, rows)
         cost.append({"stage": "corners", "form": form, "bench": bench, "corner": corner,
                      "core_s": f"{core:.3f}", "wall_s": f"{wall:.3f}"})
     return points, cost
+
+
+def point_rows(out, printed, form, bench, corner, rows):
+    """Table rows of one sim: its key figures, or a fault where signoff
+    reports a row of the point as not measured."""
+    entry = {"form": form, "bench": bench, "corner": corner}
+    faults = unmeasured(printed)
+    failed = [row["name"] for row in judged_rows(rows, bench, corner) if row["name"] in faults]
+    if failed:
+        return [entry | {"figure": "fault", "value": "", "note": faults[failed[0]]}]
+    figures = point_figures(out, bench, corner, form, rows)
+    return [entry | {"figure": name, "value": repr(value), "note": ""}
+            for name, value in figures.items()]
 
 
 def measure_samples(count, jobs, rows):
@@ -356,7 +380,7 @@ def measure_samples(count, jobs, rows):
 # Tables
 # ----------------------------------------------------------------------
 
-POINT_HEADER  = ("form", "bench", "corner", "figure", "value")
+POINT_HEADER  = ("form", "bench", "corner", "figure", "value", "note")
 SAMPLE_HEADER = ("row", "where", "value")
 COST_HEADER   = ("stage", "form", "bench", "corner", "core_s", "wall_s")
 
@@ -417,6 +441,11 @@ def read_table(path, header):
     if not rows:
         raise PairError(f"{path.name}: no rows")
     for row in rows:
+        if row.get("figure") == "fault":
+            if row["value"] or not row["note"]:
+                raise PairError(f"{path.name}: a fault needs its reason and no value: {row}")
+            row["value"] = None
+            continue
         for key in ("value", "core_s", "wall_s"):
             if key in row:
                 try:
@@ -433,6 +462,8 @@ def read_table(path, header):
 def number(value, name):
     if value is None:
         return "none"
+    if isinstance(value, str):
+        return value
     if name in ("fails_at_vdd", "flips"):
         return f"{value:.0f}"
     if name == "t_resolve_ns":
@@ -454,6 +485,8 @@ def difference(schematic, extracted, name):
 
 
 def worst_case(figures):
+    if "fault" in figures:
+        return "not measured"
     if any(name not in figures for name in WORST_CASE):
         return "not printed"
     kind = "column" if figures["worst_column_kind"] else "row"
@@ -484,16 +517,38 @@ def figure_table(points, bench, name, corners, rows):
         if move in ("extracted past", "schematic past"):
             moves.append((judged, corner, schematic, extracted, move))
         mark = MARKS[move]
+        faulted = [form for form in FORMS if "fault" in points[(form, bench, corner)]]
+        if faulted and move:
+            mark = f"**{' and '.join(faulted)} not measured**"
         if move and "gating" not in (side_past(schematic, judged), side_past(extracted, judged)):
             mark += " (stretch)"
-        line = (f"| {corner} | {limit_text(judged)} | {number(schematic, name)} | "
-                f"{number(extracted, name)} | {difference(schematic, extracted, name)} | "
+        shown = {form: "not measured" if form in faulted else value
+                 for form, value in (("schematic", schematic), ("extracted", extracted))}
+        line = (f"| {corner} | {limit_text(judged)} | {number(shown['schematic'], name)} | "
+                f"{number(shown['extracted'], name)} | {difference(schematic, extracted, name)} | "
                 f"{mark} |")
         if name == "disturb":
             line += (f" {worst_case(points[('schematic', bench, corner)])} | "
                      f"{worst_case(points[('extracted', bench, corner)])} |")
         lines.append(line)
     return lines, moves
+
+
+def spread_text(points, bench, name, corners):
+    """The least and greatest change of a figure over the corners."""
+    changes = [(points[("extracted", bench, corner)][name]
+                - points[("schematic", bench, corner)][name], corner) for corner in corners
+               if name in points[("extracted", bench, corner)]
+               and name in points[("schematic", bench, corner)]]
+    if not changes:
+        return "Neither netlist prints the figure at any corner."
+    low = min(changes, key=lambda change: change[0])
+    high = max(changes, key=lambda change: change[0])
+    text = (f"Extracted less schematic runs from {difference(0, low[0], name)} ({low[1]}) to "
+            f"{difference(0, high[0], name)} ({high[1]}).")
+    if len(changes) < len(corners):
+        text += f" {len(corners) - len(changes)} corners print it on one netlist or neither."
+    return text
 
 
 def load_mechanisms(path=MECHANISMS):
@@ -504,8 +559,25 @@ def load_mechanisms(path=MECHANISMS):
         return tomllib.load(handle)
 
 
-def moves_section(moves, mechanisms, number_of):
+def fault_lines(points):
+    faults = [(key, figures["fault"]) for key, figures in points.items() if "fault" in figures]
+    if not faults:
+        return []
+    lines = ["The runs below gave no figure, and signoff sim reported their rows as not "
+             "measured with the reason given. A row that cannot be measured fails.", "",
+             "| Bench | Corner | Netlist | Reason |", "|---|---|---|---|"]
+    lines += [f"| {bench} | {corner} | {form} | {reason.replace('|', '/')} |"
+              for (form, bench, corner), reason in faults]
+    return lines + [""]
+
+
+def shown(value):
+    return "not measured" if value is None else value
+
+
+def moves_section(moves, mechanisms, number_of, points=None):
     lines = [f"## {number_of}. Rows that move past their limit", ""]
+    lines += fault_lines(points or {})
     if not moves:
         return lines + ["No row moves past its limit between the schematic and the extracted "
                         "pair at any corner.", ""]
@@ -526,7 +598,8 @@ def moves_section(moves, mechanisms, number_of):
     if stale:
         raise PairError(f"{MECHANISMS.name}: {', '.join(stale)} did not move past its limit")
     for (row, move, name), found in grouped.items():
-        where = ", ".join(f"{corner} ({number(schematic, name)} to {number(extracted, name)})"
+        where = ", ".join(f"{corner} ({number(shown(schematic), name)} to "
+                          f"{number(shown(extracted), name)})"
                           for corner, schematic, extracted in found)
         side = "the extracted pair" if move == "extracted past" else "the schematic"
         lines += [f"**{row}**, past its limit on {side} only at {where}. "
@@ -621,11 +694,16 @@ def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_pat
     points = {}
     for entry in table:
         points.setdefault((entry["form"], entry["bench"], entry["corner"]), {})[
-            entry["figure"]] = entry["value"]
+            entry["figure"]] = entry["note"] if entry["figure"] == "fault" else entry["value"]
     for form in FORMS:
         for bench in BENCHES:
             for corner in corners:
                 figures = points.get((form, bench, corner))
+                if figures and "fault" in figures:
+                    if len(figures) != 1:
+                        raise PairError(f"points.csv: {form} {bench} {corner} has figures "
+                                        f"and a fault")
+                    continue
                 missing = [name for name in NEEDED[bench] if name not in (figures or {})]
                 if missing:
                     raise PairError(f"points.csv: {form} {bench} {corner} lacks "
@@ -638,7 +716,7 @@ def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_pat
              f"that signoff extracts from build/gds/pd12t_pair.gds with parasitics rc. The "
              f"design was that of commit {commit[0][:7]} ({commit[1]}), built by `make build`, "
              f"and the runs were made by `{command}` on {host or 'an unnamed machine'}. Each "
-             f"point is one sim, three at a time:", "",
+             f"point is one sim, with as many sims at once as --jobs gives:", "",
              f"    signoff sim {CONFIG} BENCH --corner C --samples 0 -j 1 "
              f"--out {WORK}/extracted/BENCH_C",
              f"    signoff sim {CONFIG} BENCH --corner C --samples 0 -j 1 "
@@ -676,13 +754,13 @@ def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_pat
         for name in KEYS[bench]:
             lines += [f"### {name}", "", about[name], ""]
             table_lines, found = figure_table(points, bench, name, corners, rows)
-            lines += table_lines + [""]
+            lines += table_lines + ["", spread_text(points, bench, name, corners), ""]
             moves += [(*move, name) for move in found]
         section += 1
 
     lines += cost_section(cost, corners, section)
     section += 1
-    lines += moves_section(moves, load_mechanisms(mechanisms_path), section)
+    lines += moves_section(moves, load_mechanisms(mechanisms_path), section, points)
     section += 1
     lines += samples_section(samples, cost, rows, sample_command_line, section)
     if samples:
@@ -714,14 +792,14 @@ def main():
         command = "runs/pair_extraction/run.py " + " ".join(sys.argv[1:])
         rows = spec_rows()
         points, cost = measure_points(corner_names(), args.jobs, rows)
-        if args.samples:
-            samples, sample_cost = measure_samples(args.samples, args.jobs, rows)
-            cost += sample_cost
-            write_table(SAMPLES, samples, SAMPLE_HEADER, commit, command)
-        elif SAMPLES.exists():
-            SAMPLES.unlink()
         write_table(POINTS, points, POINT_HEADER, commit, command)
         write_table(COST, cost, COST_HEADER, commit, command)
+        if SAMPLES.exists():
+            SAMPLES.unlink()
+        if args.samples:
+            samples, sample_cost = measure_samples(args.samples, args.jobs, rows)
+            write_table(SAMPLES, samples, SAMPLE_HEADER, commit, command)
+            write_table(COST, cost + sample_cost, COST_HEADER, commit, command)
     write_report()
     print(f"wrote {REPORT.relative_to(ROOT)}")
 
