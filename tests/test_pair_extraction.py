@@ -280,6 +280,11 @@ def tables(folder, extracted_margin=0.2, drop=None, fault=None):
     return folder
 
 
+@pytest.fixture(autouse=True)
+def design_commit(monkeypatch):
+    monkeypatch.setattr(pair, "design_commit_of", lambda commit: "0ca807d")
+
+
 def report(folder, mechanisms=""):
     (folder / "mechanisms.toml").write_text(mechanisms)
     pair.write_report(folder / "report.md", folder / "points.csv", folder / "samples.csv",
@@ -320,6 +325,81 @@ def test_report_of_a_run_that_gave_no_figure(tmp_path):
     with pytest.raises(pair.PairError, match="no mechanism for hold_leakage_corners"):
         report(folder)
     text = report(folder, 'hold_leakage_corners = "The currents are femtoamperes."')
-    assert "| tt_m40 | max 1 (hold_leakage_corners, stretch) | 0.5000 | not measured |  | " \
+    assert "| tt_m40 | max 1 (hold_leakage_corners, stretch) | 0.5 | not measured |  | " \
            "**extracted not measured** (stretch) |" in text
     assert "| leak | tt_m40 | extracted | post error |" in text
+
+
+# ----------------------------------------------------------------------
+# Probe netlists and readers
+# ----------------------------------------------------------------------
+
+PROBE_SPEC = importlib.util.spec_from_file_location("pair_probe",
+                                                    ROOT / "runs/pair_extraction/probe.py")
+probe = importlib.util.module_from_spec(PROBE_SPEC)
+PROBE_SPEC.loader.exec_module(probe)
+
+EXTRACTED = """\
+.subckt pd12t_pair Q0 QB0 X VSS
+X0 Q0__a1 QB0__a2 X__a3 VSS__a4 sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.3 as=0.2 ps=1.4 w=0.42 l=0.15
+X1 QB0__b1 Q0 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1.5 as=0.6 ps=2.2 w=1 l=0.18
+Cw0 Q0__a1 X__a3 1e-17
+Cw1 QB0__b1 VSS 2e-17
+Rw0 X X__a3 100
+.ends pd12t_pair"""
+
+
+def test_strip_the_wiring_capacitors_of_a_net():
+    text = probe.strip(EXTRACTED, "c", {"X"})
+    assert "Cw0" not in text and "Cw1" in text and "Rw0" in text
+    assert "ad=0.1 pd=1.3 as=0.2 ps=1.4" in text
+
+
+def test_strip_the_diffusion_of_a_net_on_drain_and_source():
+    text = probe.strip(EXTRACTED, "j", {"X"})
+    assert "ad=0.1 pd=1.3 as=0 ps=0" in text
+    assert "ad=0.3 pd=1.5 as=0.6 ps=2.2" in text
+    text = probe.strip(EXTRACTED, "j", {"QB0"})
+    assert "ad=0 pd=0 as=0.6 ps=2.2" in text
+    assert "ad=0.1 pd=1.3 as=0.2 ps=1.4" in text
+
+
+def test_strip_everything():
+    text = probe.strip(EXTRACTED, "cj", None)
+    assert "Cw" not in text and "Rw0" in text
+    assert text.count("ad=0 pd=0 as=0 ps=0") == 2
+
+
+def write_wave(path, rows):
+    path.write_text("".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_write_figures_of_a_write_that_holds_and_one_that_does_not(tmp_path):
+    # time, Q0, time, QB0, time, X
+    rows = [(time, q, time, qb, time, x) for time, q, qb, x in
+            ((0, 0.9, 0.0, 0.9), (6e-9, 0.4, 0.5, -0.2), (10.4e-9, 0.2, 0.7, 0.9),
+             (26e-9, 0.0, 0.9, 0.9), (31e-9, 0.0, 0.9, 0.9))]
+    write_wave(tmp_path / "wave.txt", rows)
+    found = probe.write_figures(tmp_path, 0, 0.9)
+    assert found["fall"] == pytest.approx(0.1) and found["rewrite"] == pytest.approx(0.5)
+    assert found["writes"] and found["x_low"] == pytest.approx(0.9)
+    rows[-1] = (31e-9, 0.1, 31e-9, 0.8, 31e-9, 0.9)
+    write_wave(tmp_path / "wave.txt", rows)
+    assert not probe.write_figures(tmp_path, 0, 0.9)["writes"]
+
+
+@pytest.mark.parametrize("text", ["", "0 0.9 0 0\n", "0 0.9 0 x 0 0.1\n"])
+def test_a_garbled_or_empty_wave_fails(tmp_path, text):
+    (tmp_path / "wave.txt").write_text(text)
+    with pytest.raises(probe.PairError):
+        probe.read_wave(tmp_path / "wave.txt", probe.WAVES)
+
+
+def test_leak_currents_and_a_garbled_line(tmp_path):
+    path = tmp_path / "leak.txt"
+    path.write_text("00 0.9 0 0.9 0 0.9 2.0E-14 1.9E-14\n")
+    assert probe.leak_figures(path) == {"00": (2.0e-14, 1.9e-14)}
+    path.write_text("00 0.9 0 0.9 0 0.9 2.0E-14\n")
+    with pytest.raises(probe.PairError, match="garbled"):
+        probe.leak_figures(path)

@@ -385,6 +385,15 @@ SAMPLE_HEADER = ("row", "where", "value")
 COST_HEADER   = ("stage", "form", "bench", "corner", "core_s", "wall_s")
 
 
+def design_commit_of(commit):
+    """The last commit at or before commit that changed the design files."""
+    result = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", commit, "--",
+                             *DESIGN], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise PairError(f"{commit[:7]}: no commit changed the design files")
+    return result.stdout.strip()
+
+
 def head_commit():
     result = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%H %s"],
                             capture_output=True, text=True)
@@ -469,7 +478,7 @@ def number(value, name):
     if name == "t_resolve_ns":
         return f"{value:.3f}"
     if name == "i_hold_na":
-        return f"{value:.4f}"
+        return f"{value:.4g}"
     return f"{1e3 * value:.1f} mV" if name in ("ncurve_gap",) else f"{value:.4f}"
 
 
@@ -481,6 +490,10 @@ def difference(schematic, extracted, name):
         return f"{1e3 * change:+.1f} mV"
     if name in ("fails_at_vdd", "flips"):
         return f"{change:+.0f}"
+    if name == "t_resolve_ns":
+        return f"{change:+.3f}"
+    if name == "i_hold_na":
+        return f"{change:+.3g}"
     return f"{change:+.4f}"
 
 
@@ -544,8 +557,11 @@ def spread_text(points, bench, name, corners):
         return "Neither netlist prints the figure at any corner."
     low = min(changes, key=lambda change: change[0])
     high = max(changes, key=lambda change: change[0])
-    text = (f"Extracted less schematic runs from {difference(0, low[0], name)} ({low[1]}) to "
-            f"{difference(0, high[0], name)} ({high[1]}).")
+    if low[0] == high[0] == 0:
+        text = "The two netlists give the same figure at every corner that prints it."
+    else:
+        text = (f"Extracted less schematic runs from {difference(0, low[0], name)} ({low[1]}) to "
+                f"{difference(0, high[0], name)} ({high[1]}).")
     if len(changes) < len(corners):
         text += f" {len(corners) - len(changes)} corners print it on one netlist or neither."
     return text
@@ -582,9 +598,10 @@ def moves_section(moves, mechanisms, number_of, points=None):
         return lines + ["No row moves past its limit between the schematic and the extracted "
                         "pair at any corner.", ""]
     lines += ["Each row whose extracted figure is past its limit where the schematic one "
-              "was not, or the other way round, is listed below with the mechanism. The "
-              "mechanism was found from the waveforms and the extracted netlist of the runs "
-              "above.", ""]
+              "was not, or the other way round, is listed below with the mechanism. Each "
+              "mechanism was found by running the decks of the sims above again on the "
+              "extracted netlist with parts of its parasitics left out, and on the schematic "
+              "(runs/pair_extraction/probe.md), and from the extracted netlist itself.", ""]
     grouped = {}
     for judged, corner, schematic, extracted, move, name in moves:
         for row in judged:
@@ -714,8 +731,10 @@ def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_pat
              f"The write, half-select and leakage benches ran on pd12t_pair at every corner, "
              f"once on its schematic (build/cells/pd12t_pair.spice) and once on the netlist "
              f"that signoff extracts from build/gds/pd12t_pair.gds with parasitics rc. The "
-             f"design was that of commit {commit[0][:7]} ({commit[1]}), built by `make build`, "
-             f"and the runs were made by `{command}` on {host or 'an unnamed machine'}. Each "
+             f"runs were made on commit {commit[0][:7]} ({commit[1]}), whose design files "
+             f"({', '.join(DESIGN)}) are those of {design_commit_of(commit[0])}, built by "
+             f"`make build` with the pair extracted by signoff in each sim, "
+             f"by `{command}` on {host or 'an unnamed machine'}. Each "
              f"point is one sim, with as many sims at once as --jobs gives:", "",
              f"    signoff sim {CONFIG} BENCH --corner C --samples 0 -j 1 "
              f"--out {WORK}/extracted/BENCH_C",
