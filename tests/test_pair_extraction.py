@@ -403,3 +403,19 @@ def test_leak_currents_and_a_garbled_line(tmp_path):
     path.write_text("00 0.9 0 0.9 0 0.9 2.0E-14\n")
     with pytest.raises(probe.PairError, match="garbled"):
         probe.leak_figures(path)
+
+
+def test_an_option_is_replaced_in_the_deck(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.option seed=1 gmin=1e-15\n.control\nop\n.endc\n.end\n")
+
+    def ngspice(command, cwd, **_):
+        return type("Result", (), {"returncode": 0, "stderr": "",
+                                   "stdout": "Compatibility modes selected: hs a\n"})()
+
+    monkeypatch.setattr(probe.subprocess, "run", ngspice)
+    probe.run_deck(deck, "", "quit", tmp_path / "run", {"gmin": "1e-16"})
+    text = (tmp_path / "run" / "run.sp").read_text()
+    assert ".option seed=1 gmin=1e-16\n" in text and ".control\nquit\n.endc" in text
+    with pytest.raises(probe.PairError, match="0 .option lines set abstol"):
+        probe.run_deck(deck, "", "quit", tmp_path / "run", {"abstol": "1e-15"})

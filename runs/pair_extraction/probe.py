@@ -85,11 +85,11 @@ def run_deck(deck, cells, control, folder, options=None):
     if not re.search(r"(?s)\.control.*?\.endc", text):
         raise PairError(f"{deck}: no .control block")
     text = re.sub(r"(?s)\.control.*?\.endc", lambda _: f".control\n{control}\n.endc", text)
-    if options:
-        text, count = re.subn(r"^(\.option .*)$", lambda match: f"{match.group(1)} {options}",
-                              text, count=1, flags=re.M)
+    for name, value in (options or {}).items():
+        text, count = re.subn(rf"^(\.option\b.*\b{name}=)\S+", lambda match: match.group(1) + value,
+                              text, flags=re.M)
         if count != 1:
-            raise PairError(f"{deck}: no .option line")
+            raise PairError(f"{deck}: {count} .option lines set {name}, not one")
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
@@ -225,14 +225,14 @@ def leak_probe(corner, jobs):
         form, run, gmin, control = point
         folder = WORK / "probe" / f"leak_{corner}" / f"{form}_{gmin:g}"
         run_deck(run / "run.sp", (run / "cells.spice").read_text(), control, folder,
-                 f"gmin={gmin:g}")
+                 {"gmin": f"{gmin:g}"})
         return point, leak_figures(folder / "leak.txt")
 
     with ThreadPoolExecutor(jobs) as pool:
         found = list(pool.map(one, points))
     lines = [f"## Hold current at {corner}", "",
-             f"The leak deck of each sim at {corner} ran again with gmin set after signoff's "
-             f"own option (the last value counts). Currents are of the whole pair with both "
+             f"The leak deck of each sim at {corner} ran again with the gmin of its .option "
+             f"line replaced. Currents are of the whole pair with both "
              f"cells at 0 (pattern 00), in fA, and the post refuses a gap over 1 % of the "
              f"delivered current.", "",
              "| Netlist | gmin (S) | Delivered (fA) | Returned (fA) | Gap (fA) | Gap (%) |",
