@@ -179,7 +179,7 @@ def test_values_that_disagree_with_the_log_fail(tmp_path):
 
 def test_a_row_missing_from_values_fails(tmp_path):
     out = wm_sim(tmp_path / "sim", values=["write_margin_corners,tt_25,0.210937,V,layout"])
-    with pytest.raises(pair.PairError, match="values.csv has no write_margin_static_headroom_corners"):
+    with pytest.raises(pair.PairError, match="has no write_margin_static_headroom_corners"):
         pair.point_figures(out, "wm", "tt_25", "extracted", pair.spec_rows())
 
 

@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
-from run import PairError, head_commit  # noqa: E402
+from run import DESIGN, PairError, design_commit_of, head_commit  # noqa: E402
 
 WORK   = ROOT / "build/pair_extraction"
 REPORT = HERE / "probe.md"
@@ -259,8 +259,9 @@ def main():
     command = "runs/pair_extraction/probe.py " + " ".join(sys.argv[1:])
     lines = [f"<!-- {FIRST}; made by `{command}` -->", "", "# Probes of the extracted pair", "",
              f"Each probe reruns a deck that `runs/pair_extraction/run.py` left under "
-             f"build/pair_extraction, on the design of commit {commit[0][:7]} "
-             f"({commit[1]}), with parts of the extracted netlist's parasitics left out.", ""]
+             f"build/pair_extraction, with parts of the extracted netlist's parasitics left "
+             f"out. The probes ran on commit {commit[0][:7]} ({commit[1]}), whose design files "
+             f"({', '.join(DESIGN)}) are those of {design_commit_of(commit[0])}.", ""]
     lines += write_probe(args.write, 0, "ss", args.jobs)
     lines += leak_probe(args.leak, args.jobs)
     REPORT.write_text("\n".join(lines).rstrip() + "\n")

@@ -143,7 +143,8 @@ def limit_text(rows):
     words = []
     for row in rows:
         bounds = [f"{key} {row[key]:g}" for key in ("min", "max") if key in row]
-        words.append(f"{', '.join(bounds)} ({row['name']}{', stretch' if row.get('stretch') else ''})")
+        stretch = ", stretch" if row.get("stretch") else ""
+        words.append(f"{', '.join(bounds)} ({row['name']}{stretch})")
     return "; ".join(words)
 
 
@@ -620,7 +621,7 @@ def moves_section(moves, mechanisms, number_of, points=None):
                           for corner, schematic, extracted in found)
         side = "the extracted pair" if move == "extracted past" else "the schematic"
         lines += [f"**{row}**, past its limit on {side} only at {where}. "
-                  f"{mechanisms[row].strip()}", ""]
+                  f"{' '.join(mechanisms[row].split())}", ""]
     return lines
 
 
@@ -655,13 +656,19 @@ def samples_section(samples, cost, rows, command, number_of):
     values = {}
     for entry in samples:
         values.setdefault(entry["row"], []).append((entry["value"], entry["where"]))
-    runs = [f"`signoff sim {CONFIG} {bench} --samples 20 -j N` took "
-            f"{sims[bench]['core_s']:.0f} core-s in {sims[bench]['wall_s'] / 60:.0f} minutes"
-            for bench in SAMPLED if bench in sims]
-    lines += ["Each sampled row ran its 20 samples at its own corners on the extracted pair, "
-              f"made by `{command}`. " + ", and ".join(runs) + ". The worst sample of each "
-              "row is given below beside the worst of the schematic pair in the spec stage "
-              "of 8ab6740, as signoff/pending quotes it at 0ca807d.", "",
+    jobs = re.search(r"(?:-j|--jobs)[ =](\d+)", command or "")
+    count = re.search(r"--samples[ =](\d+)", command or "")
+    if not count:
+        raise PairError(f"samples.csv: no --samples in its command {command!r}")
+    runs = [" ".join(sample_command(bench, count.group(1), jobs.group(1) if jobs else 3,
+                                    f"{WORK}/samples_{bench}")) for bench in SAMPLED]
+    runs = [f"`{text}` took {sims[bench]['core_s']:.0f} core-s in "
+            f"{sims[bench]['wall_s'] / 60:.0f} minutes"
+            for text, bench in zip(runs, SAMPLED) if bench in sims]
+    lines += [f"Each sampled row ran its {count.group(1)} samples at its own corners on the "
+              f"extracted pair, made by `{command}`. " + ", and ".join(runs) + ". The worst "
+              "sample of each row is given below beside the worst of the schematic pair in "
+              "the spec stage of 8ab6740, as signoff/pending quotes it at 0ca807d.", "",
               "| Row | Limit | Extracted, worst sample | Samples past the limit | "
               "Schematic, spec stage of 8ab6740 |", "|---|---|---|---|---|"]
     for row in sampled_rows(rows):
@@ -695,7 +702,7 @@ def nominal_check(samples, points, rows, corners):
 
 
 def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_path=COST,
-                 mechanisms_path=MECHANISMS):
+                 mechanisms_path=MECHANISMS, written_by=None):
     table, commit, command, host = read_table(points_path, POINT_HEADER)
     cost, cost_commit, _, _ = read_table(cost_path, COST_HEADER)
     if cost_commit != commit:
@@ -726,16 +733,18 @@ def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_pat
                     raise PairError(f"points.csv: {form} {bench} {corner} lacks "
                                     f"{', '.join(missing)}")
 
-    lines = [f"<!-- {FIRST}; made by `{command}` -->", "",
+    first = f"made by `{command}`" if written_by in (None, command) else \
+        f"written by `{written_by}` from the tables that `{command}` made"
+    lines = [f"<!-- {FIRST}; {first} -->", "",
              "# The pair on its extraction", "",
              f"The write, half-select and leakage benches ran on pd12t_pair at every corner, "
              f"once on its schematic (build/cells/pd12t_pair.spice) and once on the netlist "
-             f"that signoff extracts from build/gds/pd12t_pair.gds with parasitics rc. The "
-             f"runs were made on commit {commit[0][:7]} ({commit[1]}), whose design files "
+             f"that signoff extracts from build/gds/pd12t_pair.gds with parasitics rc, once in "
+             f"each sim. The runs were made by `{command}` on commit {commit[0][:7]} "
+             f"({commit[1]}), on {host or 'an unnamed machine'}. Its design files "
              f"({', '.join(DESIGN)}) are those of {design_commit_of(commit[0])}, built by "
-             f"`make build` with the pair extracted by signoff in each sim, "
-             f"by `{command}` on {host or 'an unnamed machine'}. Each "
-             f"point is one sim, with as many sims at once as --jobs gives:", "",
+             f"`make build`. Each point is one sim, with as many sims at once as --jobs "
+             f"gives:", "",
              f"    signoff sim {CONFIG} BENCH --corner C --samples 0 -j 1 "
              f"--out {WORK}/extracted/BENCH_C",
              f"    signoff sim {CONFIG} BENCH --corner C --samples 0 -j 1 "
@@ -785,9 +794,10 @@ def write_report(path=REPORT, points_path=POINTS, samples_path=SAMPLES, cost_pat
     if samples:
         compared, largest = nominal_check(samples, points, rows, corners)
         if compared:
+            agree = "agree exactly with" if largest == 0 else \
+                f"differ by at most {largest:.3g} from"
             lines += [f"The sample sims also ran the rows without mismatch at every corner. "
-                      f"Their {compared} row figures differ from those of the corner sims by "
-                      f"at most {largest:.3g}.", ""]
+                      f"Their {compared} row figures {agree} those of the corner sims.", ""]
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
 
 
@@ -819,7 +829,7 @@ def main():
             samples, sample_cost = measure_samples(args.samples, args.jobs, rows)
             write_table(SAMPLES, samples, SAMPLE_HEADER, commit, command)
             write_table(COST, cost + sample_cost, COST_HEADER, commit, command)
-    write_report()
+    write_report(written_by="runs/pair_extraction/run.py " + " ".join(sys.argv[1:]))
     print(f"wrote {REPORT.relative_to(ROOT)}")
 
 
