@@ -583,7 +583,7 @@ The report's leak runs at the five -40 C corners gave no figure, because
 the post then required the delivered and returned currents to agree within
 1 %. With the 5 fA floor of section 4 (since 5960ea3), `signoff sim
 signoff/pd12t.toml leak --samples 0` gives a figure at every corner, from
-7.4e-6 nA to 2.2e-5 nA per cell at -40 C. Most of that current is the
+8.5e-6 nA to 2.2e-5 nA per cell at -40 C. Most of that current is the
 current of gmin itself, which the report measured at 20.5 fA a pair at
 tt_m40 with gmin at 1e-15 and 4.6 fA at 1e-16.
 
