@@ -2,11 +2,22 @@
 # study.py   signoff sim runs in a copy of the project
 # ======================================================================
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
 from atitune import ROOT, netlist
+
+
+def machine():
+    """CPU model and core count of this machine."""
+    try:
+        lines = Path("/proc/cpuinfo").read_text().splitlines()
+    except OSError:
+        lines = []
+    models = [line.partition(":")[2].strip() for line in lines if line.startswith("model name")]
+    return f"{models[0] if models else 'unknown CPU'}, {os.cpu_count()} cores"
 
 
 def project_copy(tree, commit="HEAD"):

@@ -230,16 +230,6 @@ def measure_spec(trees, work, jobs):
 # Tables
 # ----------------------------------------------------------------------
 
-def machine():
-    """CPU model and core count of this machine."""
-    try:
-        lines = Path("/proc/cpuinfo").read_text().splitlines()
-    except OSError:
-        lines = []
-    models = [line.partition(":")[2].strip() for line in lines if line.startswith("model name")]
-    return f"{models[0] if models else 'unknown CPU'}, {os.cpu_count()} cores"
-
-
 def machine_of(path):
     """The machine line of a table, or None."""
     found = [line[len("# machine "):] for line in Path(path).read_text().splitlines()
@@ -532,10 +522,10 @@ def main():
     points, spec = args.out / POINTS.name, args.out / SPEC.name
     if not args.only_spec:
         rows = measure_points(trees, args.work, args.repeats, benches)
-        write_table(points, rows, POINT_HEADER, commits, command, machine())
+        write_table(points, rows, POINT_HEADER, commits, command, study.machine())
     if args.spec or args.only_spec:
         rows = measure_spec(trees, args.work, args.jobs)
-        write_table(spec, rows, SPEC_HEADER, commits, command, machine())
+        write_table(spec, rows, SPEC_HEADER, commits, command, study.machine())
     write_report(args.out / REPORT.name, points, spec, args.out / "changes")
     print(f"wrote {args.out / REPORT.name}")
 

@@ -16,6 +16,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from atitune import study  # noqa: E402
 
 CONFIG  = "signoff/pd12t.toml"
 WORK    = "build/pair_extraction"
@@ -408,21 +411,12 @@ def head_commit():
     return full, subject
 
 
-def machine():
-    try:
-        lines = Path("/proc/cpuinfo").read_text().splitlines()
-    except OSError:
-        lines = []
-    models = [line.partition(":")[2].strip() for line in lines if line.startswith("model name")]
-    return f"{models[0] if models else 'unknown CPU'}, {os.cpu_count()} cores"
-
-
 def write_table(path, rows, header, commit, command):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {FIRST}\n")
         handle.write(f"# commit {commit[0]} {commit[1]}\n")
         handle.write(f"# command {command}\n")
-        handle.write(f"# machine {machine()}\n")
+        handle.write(f"# machine {study.machine()}\n")
         writer = csv.DictWriter(handle, fieldnames=header, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
