@@ -614,6 +614,10 @@ below (spec stage of cabfe08).
 | `half_select_flips` | 0 | 0 of 20 |
 | `write_margin_ncurve_gap_skew` | 0.010 V (sf_m40 sample 17), at its limit | 0 of 40 |
 
+With mismatch at fs_85, which no locked row samples, some cells do not
+write at 0.9 V in the narrow window, so the write also fails at a warm
+corner.
+
 The report's leak runs at the five -40 C corners gave no figure, because
 the post then required the delivered and returned currents to agree within
 1 %. With the 5 fA floor of section 4 (since 5960ea3), `signoff sim
