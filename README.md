@@ -119,6 +119,10 @@ are a control script of the same name (`benches/snm.ngs` for `snm.sp`),
 which the deck sources, so that the evaluator of section 5 runs the same
 script. Each reset in a script goes through `benches/reset.ngs`.
 
+Every figure holds for word and column lines driven between 0 V and the
+rail, as in the benches. A column line driven above the rail raises the
+half-select disturbance.
+
 The benches, their figures and the rows that judge them are listed below.
 
 | Bench | Cell | Figures | Rows |
