@@ -741,3 +741,9 @@ are not built yet.
        LVS, and ``tests/test_xcap.py`` holds the hand estimate of X's
        capacitance within 30 % of the extraction (5.48 fF against
        7.40 fF).
+   * - Issue 29
+     - README and signoff/pending left out the write miss with mismatch
+       at fs_85, the pattern miss at the cold corners and how the lines
+       are driven.
+     - Both now state them. The circuit is unchanged.
+     - None committed.
