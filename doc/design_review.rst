@@ -742,8 +742,8 @@ are not built yet.
        capacitance within 30 % of the extraction (5.48 fF against
        7.40 fF).
    * - Issue 29
-     - README and signoff/pending left out the write miss with mismatch
-       at fs_85, the pattern miss at the cold corners and how the lines
-       are driven.
-     - Both now state them. The circuit is unchanged.
+     - The documents left out the write miss with mismatch at fs_85, the
+       pattern miss at the cold corners and how the lines are driven.
+     - README section 4 and signoff/pending now state them. The circuit
+       is unchanged.
      - None committed.
